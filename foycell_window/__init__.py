@@ -1,0 +1,1 @@
+"""Measurements and model of the foycell-window battery monitor."""

@@ -1,0 +1,304 @@
+"""Figures of the monitor's testbenches, from the files their decks write.
+
+Run as `python3 -m foycell_window.post BENCH [FOLDER]` after the deck; FOLDER
+defaults to $SIGNOFF_DIR. Each bench prints `name = number` lines, and exits
+non-zero when a file or an event it needs is missing.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from foycell_window import measure
+
+OUTPUTS = ("300", "425", "440")
+TARGETS = {"300": 3.00, "425": 4.25, "440": 4.40}
+RATIOS = {"300": 374 / 935, "425": 264 / 935, "440": 255 / 935}
+PARK_CASES = {1: ("centre", 0), 2: ("centre", 1), 3: ("inside", 0), 4: ("inside", 1)}
+
+# timing of the function bench's runs
+RAMP_TURN = 21e-3
+PARK_SETTLED = 1.65e-3
+PARK_TOGGLES = (2.3e-3, 3.3e-3)
+EDGE_AT = 0.8e-3
+
+
+def output(tag):
+    return f"v(a{tag})"
+
+
+def tap(tag):
+    return f"v(xdut.tap{tag})"
+
+
+def logic_band(table):
+    vdd = float(np.mean(table["v(vdd)"]))
+    return 0.4 * vdd, 0.6 * vdd
+
+
+def load(folder, name):
+    columns = ["time", "v(vdd)", "v(vbat)"] + [output(tag) for tag in OUTPUTS]
+    return measure.load_wrdata(Path(folder) / name, columns)
+
+
+def edges_between(table, tag, start, stop):
+    low, high = logic_band(table)
+    found = measure.edges(table["time"], table[output(tag)], low, high)
+    return [(time, direction) for time, direction in found if start <= time <= stop]
+
+
+def level_at(table, tag, instant):
+    low, high = logic_band(table)
+    value = measure.value_at(table["time"], table[output(tag)], instant)
+    if value <= low:
+        return 0
+    if value >= high:
+        return 1
+    return None
+
+
+def tap_error(table, tag):
+    """Tap voltage less its ideal share of the pin voltage."""
+    return table[tap(tag)] - RATIOS[tag] * table["v(vbat)"]
+
+
+def kick_after(table, instant, span, before=20e-6):
+    """Largest tap movement, against its ideal share, within span after instant."""
+    time = table["time"]
+    largest = 0.0
+    for tag in OUTPUTS:
+        error = tap_error(table, tag)
+        base = measure.value_at(time, error, max(instant - before, time[0]))
+        mask = (time >= instant) & (time <= instant + span)
+        if mask.any():
+            largest = max(largest, float(np.max(np.abs(error[mask] - base))))
+    return largest
+
+
+def check_ramp(table, turn, misses):
+    """One edge each way per output, in thermometer order, on a ramp up then down."""
+    rises, falls = {}, {}
+    for tag in OUTPUTS:
+        up = edges_between(table, tag, 0.0, turn)
+        down = edges_between(table, tag, turn, table["time"][-1])
+        if [d for _, d in up] != [1]:
+            misses.append(f"a{tag} made {len(up)} edges on the way up")
+        else:
+            rises[tag] = up[0][0]
+        if [d for _, d in down] != [-1]:
+            misses.append(f"a{tag} made {len(down)} edges on the way down")
+        else:
+            falls[tag] = down[0][0]
+    if len(rises) == 3 and not rises["300"] < rises["425"] < rises["440"]:
+        misses.append("rising edges out of thermometer order")
+    if len(falls) == 3 and not falls["440"] < falls["425"] < falls["300"]:
+        misses.append("falling edges out of thermometer order")
+    kicks = [kick_after(table, t, 200e-6) for t in list(rises.values()) + list(falls.values())]
+    return max(kicks, default=0.0)
+
+
+def check_park(table, tag, state, settle, toggles, misses):
+    """No output moves once parked, and the parked output holds the state it was brought to."""
+    if level_at(table, tag, toggles[0] - 50e-6) != state:
+        misses.append(f"a{tag} was not {'high' if state else 'low'} when parked")
+    for other in OUTPUTS:
+        moved = edges_between(table, other, settle, table["time"][-1])
+        if moved:
+            misses.append(f"a{other} moved {len(moved)} times while parked for a{tag}")
+    return max(kick_after(table, toggle, 0.9e-3, before=50e-6) for toggle in toggles)
+
+
+def check_edge(table, start, expected, misses, name):
+    """Edges after the pin's step: expected maps an output to its edge directions."""
+    for tag in OUTPUTS:
+        found = [d for _, d in edges_between(table, tag, start, table["time"][-1])]
+        allowed = expected[tag]
+        if found not in allowed:
+            misses.append(f"a{tag} made edges {found} on the {name} edge")
+
+
+def function(folder):
+    misses = []
+    kicks = []
+    for mode in ("slow", "fast"):
+        table = load(folder, f"func_ramp_{mode}.txt")
+        kicks.append(check_ramp(table, RAMP_TURN, misses))
+    speed_kicks = []
+    for tag in OUTPUTS:
+        for case, (_, state) in PARK_CASES.items():
+            table = load(folder, f"func_park_{tag}_{case}.txt")
+            speed_kicks.append(check_park(table, tag, state, PARK_SETTLED, PARK_TOGGLES, misses))
+    down = load(folder, "func_edge_down.txt")
+    if level_at(down, "440", EDGE_AT - 10e-6) != 1:
+        misses.append("a440 was not high at 4.40 V before the brown-out edge")
+    check_edge(down, EDGE_AT, {"300": [[-1]], "425": [[-1]], "440": [[-1]]}, misses, "brown-out")
+    up = load(folder, "func_edge_up.txt")
+    check_edge(up, EDGE_AT, {"300": [[1]], "425": [[]], "440": [[]]}, misses, "hot-plug")
+    for miss in misses:
+        print(f"miss: {miss}")
+    print(f"clean = {0 if misses else 1}")
+    print(f"kick_mv = {1e3 * max(kicks):.4g}")
+    print(f"speed_kick_mv = {1e3 * max(speed_kicks):.4g}")
+
+
+def slow_segments(time, vbat, fastest=10.0, slowest=0.5):
+    """(start, stop, direction) of the stretches where the pin moves at slowest to fastest V/s."""
+    rate = np.gradient(vbat, time)
+    slow = (np.abs(rate) >= slowest) & (np.abs(rate) <= fastest)
+    found = []
+    index = 0
+    while index < len(time):
+        if not slow[index]:
+            index += 1
+            continue
+        first = index
+        while index < len(time) and slow[index] and np.sign(rate[index]) == np.sign(rate[first]):
+            index += 1
+        if index - first > 2:
+            found.append((time[first], time[index - 1], int(np.sign(rate[first]))))
+    return found
+
+
+def trips(table, notes):
+    """Pin voltages where each output rises and falls on the slow ramps through its threshold."""
+    time, vbat = table["time"], table["v(vbat)"]
+    found = {}
+    for start, stop, direction in slow_segments(time, vbat):
+        low = measure.value_at(time, vbat, start)
+        high = measure.value_at(time, vbat, stop)
+        for tag, target in TARGETS.items():
+            if not min(low, high) < target < max(low, high):
+                continue
+            matching = [t for t, d in edges_between(table, tag, start, stop) if d == direction]
+            key = (tag, direction)
+            if not matching:
+                raise measure.MeasureError(
+                    f"a{tag} has no {'rising' if direction > 0 else 'falling'} edge on its slow ramp")
+            if len(matching) > 1:
+                notes.append(f"a{tag} made {len(matching)} edges on one slow ramp; the first is taken")
+            if key in found:
+                raise measure.MeasureError(f"two slow ramps the same way through {target} V")
+            found[key] = measure.value_at(time, vbat, matching[0])
+    for tag in OUTPUTS:
+        for direction in (1, -1):
+            if (tag, direction) not in found:
+                raise measure.MeasureError(f"no slow ramp through {TARGETS[tag]} V in both directions")
+    return found
+
+
+def trip(folder):
+    notes = []
+    table = load(folder, "trip.txt")
+    found = trips(table, notes)
+    for note in notes:
+        print(f"note: {note}")
+    for tag in OUTPUTS:
+        rising, falling = found[(tag, 1)], found[(tag, -1)]
+        print(f"centre_{tag} = {0.5 * (rising + falling):.6f}")
+        print(f"hysteresis_{tag} = {1e3 * (rising - falling):.4f}")
+
+
+def step_delays(table, tag):
+    """Delays from the pin crossing the window centre to the output's edge, rising and falling."""
+    centre = TARGETS[tag]
+    pin = measure.edges(table["time"], table["v(vbat)"], centre - 0.05, centre + 0.05)
+    if [d for _, d in pin] != [1, -1]:
+        raise measure.MeasureError(f"the pin does not step up then down through {centre} V")
+    delays = []
+    for instant, direction in pin:
+        later = [t for t, d in edges_between(table, tag, instant, table["time"][-1]) if d == direction]
+        if not later:
+            raise measure.MeasureError(f"a{tag} does not follow the pin's step at {instant:.6g} s")
+        delays.append(later[0] - instant)
+    return delays
+
+
+def step(folder):
+    for mode, name in ((0, "slow"), (1, "fast")):
+        worst = 0.0
+        for tag in OUTPUTS:
+            delays = step_delays(load(folder, f"step_{mode}_{tag}.txt"), tag)
+            print(f"note: {name} mode, a{tag}: {1e6 * delays[0]:.3f} us rising, {1e6 * delays[1]:.3f} us falling")
+            worst = max(worst, *delays)
+        print(f"delay_{name}_us = {1e6 * worst:.4f}")
+
+
+STARTUP_CASES = {
+    "ramp_fast": "v(sup)",
+    "ramp_slow": "v(sup)",
+    "enable": "v(ensrc)",
+    "vref": "v(refsrc)",
+}
+STARTUP_OUTPUTS = {"300": 1, "425": 1, "440": 0}
+
+
+def startup_time(table, trigger, misses, name):
+    """Time from the trigger until the reference current is within 10 % and every output is right."""
+    time = table["time"]
+    source = table[trigger]
+    if trigger == "v(sup)":
+        level = min(3.0, float(source[-1]))
+    else:
+        level = 0.5 * float(source[-1])
+    reached = np.nonzero(source >= level - 1e-6)[0]
+    if len(reached) == 0 or source[0] >= level - 1e-6:
+        raise measure.MeasureError(f"the {name} case has no rising {trigger}")
+    start = time[reached[0]]
+    longest = time[-1] - start
+    reference = table["v(xdut.xbias.nres)"]
+    if reference[-1] < 5e-3:
+        misses.append(f"{name}: the reference did not start; the time given is the run's length")
+        return longest
+    try:
+        ready = start + measure.settle_time(time, reference, start, 0.1, hold=200e-6)
+    except measure.MeasureError:
+        misses.append(f"{name}: the reference does not settle; the time given is the run's length")
+        return longest
+    low, high = logic_band(table)
+    for tag, state in STARTUP_OUTPUTS.items():
+        if measure.final_level(table[output(tag)], low, high) != state:
+            misses.append(f"{name}: a{tag} ends wrong; the time given is the run's length")
+            return longest
+        found = measure.edges(time, table[output(tag)], low, high)
+        if found and found[-1][0] > start:
+            ready = max(ready, found[-1][0])
+    return ready - start
+
+
+def startup(folder):
+    misses = []
+    worst = 0.0
+    for name, trigger in STARTUP_CASES.items():
+        columns = ["time", "v(vdd)", trigger, "v(xdut.xbias.nres)"] + [output(tag) for tag in OUTPUTS]
+        table = measure.load_wrdata(Path(folder) / f"startup_{name}.txt", columns)
+        elapsed = startup_time(table, trigger, misses, name)
+        print(f"note: {name}: {1e6 * elapsed:.2f} us")
+        worst = max(worst, elapsed)
+    for miss in misses:
+        print(f"miss: {miss}")
+    print(f"time_us = {1e6 * worst:.4f}")
+
+
+BENCHES = {"function": function, "trip": trip, "step": step, "startup": startup}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
