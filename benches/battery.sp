@@ -1,17 +1,19 @@
 * foycell-window battery-pin current at 4.4 V: enabled and disabled, both modes
 
-* supply, reference and logic inputs through their source impedances
+* supply and reference as in supply.inc, with EN falling at 2 ms
 vsup sup 0 {vdd}
 rsup sup vdd 10
-vrefsrc refsrc 0 {vref}
-rref refsrc vref 10k
 ven ensrc 0 pwl(0 {vdd} 2m {vdd} 2.0001m 0)
 ren ensrc en 1k
+vrefsrc refsrc 0 {vref}
+rref refsrc vref 10k
+
+* logic inputs through their source impedance
 vspeed spsrc 0 pwl(0 0 1m 0 1.0001m {vdd} 3m {vdd} 3.0001m 0)
 rspeed spsrc speed 1k
 
-* pin at 4.4 V through 100 ohm, after an operating point at 2.7 V
-vpin pinsrc 0 pwl(0 2.7 10u 2.7 20u 4.4)
+* pin at 4.4 V through 100 ohm
+vpin pinsrc 0 4.4
 rpin pinsrc vbat 100
 
 .include $ROOT/benches/fixture.inc

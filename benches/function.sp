@@ -2,15 +2,11 @@
 
 .param spd0=0 spd1=0 tsw1=1 tsw2=2
 .param ich=100u rcell=1k rpin=1T
-.param pstart=2.7 p00=2.7 th=0.5m p0=2.7 t0=0.6m t1=0.8m tm=100n p1=2.7 tend=1
+.param p00=2.7 th=0.5m p0=2.7 t0=0.6m t1=0.8m tm=100n p1=2.7 tend=1
 
-* supply, reference and logic inputs through their source impedances
-vsup sup 0 {vdd}
-rsup sup vdd 10
-vrefsrc refsrc 0 {vref}
-rref refsrc vref 10k
-ven ensrc 0 {vdd}
-ren ensrc en 1k
+.include $ROOT/benches/supply.inc
+
+* logic inputs through their source impedance
 vspeed spsrc 0 pwl(0 {vdd*spd0} {tsw1} {vdd*spd0} {tsw1+100n} {vdd*spd1} {tsw2} {vdd*spd1} {tsw2+100n} {vdd*spd0})
 rspeed spsrc speed 1k
 
@@ -20,17 +16,15 @@ ccell cell 0 1u
 rcell cell vbat {rcell}
 .ic v(cell)=2.7
 
-* pin driver for parking and edges, 100 ohm with 100 ns edges. Every run starts from the same
-* operating point at 2.7 V, since the latches' operating point elsewhere can fail to converge,
-* and then waits at p00 for the sub-taps' slow tail to settle.
-vpin pinsrc 0 pwl(0 {pstart} 10u {pstart} 60u {p00} {th} {p00} {t0} {p0} {t1} {p0} {t1+tm} {p1}
-+ {tend} {p1})
+* pin driver for parking and edges, 100 ohm with 100 ns edges
+vpin pinsrc 0 pwl(0 {p00} {th} {p00} {t0} {p0} {t1} {p0} {t1+tm} {p1} {tend} {p1})
 rpin pinsrc vbat {rpin}
 
 .include $ROOT/benches/fixture.inc
 
 .control
-save v(vdd) v(vbat) v(speed) v(a300) v(a425) v(a440) v(xdut.tap300) v(xdut.tap425) v(xdut.tap440)
+set keep = "v(vdd) v(vbat) v(speed) v(a300) v(a425) v(a440) v(vref) v(xdut.tap300) v(xdut.tap425) v(xdut.tap440) v(xdut.ref425) v(xdut.ref440)"
+save $keep
 set wr_singlescale
 set wr_vecnames
 
@@ -41,7 +35,7 @@ reset
 tran 1u 42m 0 4u
 let half = mean(v(vdd))/2
 set half = "$&half"
-wrdata func_ramp_slow.txt v(vdd) v(vbat) v(speed) v(a300) v(a425) v(a440) v(xdut.tap300) v(xdut.tap425) v(xdut.tap440)
+wrdata func_ramp_slow.txt $keep
 
 * fast-mode ramp, whose trips start the finer search below
 alterparam spd0=1
@@ -56,7 +50,7 @@ foreach k 300 425 440
   set up{$k} = "$&up"
   set dn{$k} = "$&dn"
 end
-wrdata func_ramp_fast.txt v(vdd) v(vbat) v(speed) v(a300) v(a425) v(a440) v(xdut.tap300) v(xdut.tap425) v(xdut.tap440)
+wrdata func_ramp_fast.txt $keep
 
 * fast-mode trips again at 2 mV/ms, from 20 mV inside the ramp's trip to 10 mV past it,
 * since the 100 mV/ms ramp lags by several mV
@@ -153,7 +147,7 @@ foreach k 300 425 440
     alterparam p1 = $&target
     reset
     tran 1u 4.3m 0 2u
-    wrdata func_park_{$k}_{$case}.txt v(vdd) v(vbat) v(speed) v(a300) v(a425) v(a440) v(xdut.tap300) v(xdut.tap425) v(xdut.tap440)
+    wrdata func_park_{$k}_{$case}.txt $keep
   end
 end
 
@@ -170,14 +164,13 @@ alterparam p0=4.4
 alterparam p1=2.7
 reset
 tran 0.2u 1.8m 0 0.5u
-wrdata func_edge_down.txt v(vdd) v(vbat) v(speed) v(a300) v(a425) v(a440) v(xdut.tap300) v(xdut.tap425) v(xdut.tap440)
-alterparam pstart=0
+wrdata func_edge_down.txt $keep
 alterparam p00=0
 alterparam p0=0
 alterparam p1=3.7
 reset
 tran 0.2u 1.8m 0 0.5u
-wrdata func_edge_up.txt v(vdd) v(vbat) v(speed) v(a300) v(a425) v(a440) v(xdut.tap300) v(xdut.tap425) v(xdut.tap440)
+wrdata func_edge_up.txt $keep
 .endc
 
 .end

@@ -18,6 +18,7 @@ rcell cell vbat 1k noisy=0
 
 .include $ROOT/benches/fixture.inc
 
+
 * latch states: the comparator under test low, the ones below it high
 .nodeset v(xdut.xbank.outa300)={vdd-0.1-0.8*s300} v(xdut.xbank.outb300)={vdd-0.9+0.8*s300}
 .nodeset v(xdut.xbank.outa425)={vdd-0.1-0.8*s425} v(xdut.xbank.outb425)={vdd-0.9+0.8*s425}

@@ -16,6 +16,7 @@ rpin pinsrc vbat 100
 
 .include $ROOT/benches/fixture.inc
 
+
 * Z of the NMOS and PMOS gate nodes, one column a run; the loop gain is then
 * T = Z12 Z21 / (Z11 Z22), the coupling of the two nodes over their own impedances
 iinjn 0 xdut.xbias.ngate dc 0 ac {first}

@@ -1,12 +1,8 @@
 * foycell-window trip points: ramps through each threshold, up and down, in one mode
 
-* supply, reference and logic inputs through their source impedances
-vsup sup 0 {vdd}
-rsup sup vdd 10
-vrefsrc refsrc 0 {vref}
-rref refsrc vref 10k
-ven ensrc 0 {vdd}
-ren ensrc en 1k
+.include $ROOT/benches/supply.inc
+
+* logic inputs through their source impedance
 vspeed spsrc 0 {vdd*spd}
 rspeed spsrc speed 1k
 

@@ -30,13 +30,15 @@ xcastop VCAS VCAS casmid VSS sg13_hv_nmos w=0.5u l=38u ng=1 $ L sets 1.6 V at tt
 xcasbot casmid casmid VSS VSS sg13_hv_nmos w=0.5u l=38u ng=1 $ same as xcastop
 
 * start-up
-* Node dead is held high while the loop is off and xkick then pulls pgate down.
-* xcouple lifts dead with VDD on a fast ramp, and leakage of xpreset holds it on a slow one.
+* Node dead is held high while the loop is off, and xkick then feeds current into the
+* NMOS diode. R limits what the 8x device draws, so the mirrors start near their final
+* current and VCAS does not overshoot. xcouple lifts dead with VDD on a fast ramp,
+* and leakage of xpreset holds it on a slow one.
 xsense dead ngate VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 $ narrow and long, low off leakage
 xpreset dead EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ short, leaks more than xsense
 xcouple VDD dead VDD VDD sg13_hv_pmos w=4u l=4u ng=1 $ gate area for coupling to VDD
-xkick pgate dead kick VSS sg13_hv_nmos w=0.5u l=20u ng=1 $ long, limits the kick to a few uA
-xkickon kick EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum size switch
+xkick VDD dead kick VSS sg13_hv_nmos w=0.5u l=20u ng=1 $ long, limits the kick to a few uA
+xkickon kick EN ngate VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum size switch
 
 * disable clamps
 xoffp pgate EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum size switch

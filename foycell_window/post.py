@@ -59,17 +59,24 @@ def level_at(table, tag, instant):
     return None
 
 
-def tap_error(table, tag):
-    """Tap voltage less its ideal share of the pin voltage."""
-    return table[tap(tag)] - RATIOS[tag] * table["v(vbat)"]
+REFERENCES = {"300": "v(vref)", "425": "v(xdut.ref425)", "440": "v(xdut.ref440)"}
 
 
-def kick_after(table, instant, span, before=20e-6):
-    """Largest tap movement, against its ideal share, within span after instant."""
+def input_error(table, tag):
+    """Comparator input (tap less its reference) less the tap's ideal share of the pin voltage."""
+    return table[tap(tag)] - RATIOS[tag] * table["v(vbat)"] - (table[REFERENCES[tag]] - table["v(vref)"])
+
+
+def kick_after(table, instant, span, tags=OUTPUTS, before=20e-6):
+    """Largest move of a comparator's input, against the tap's ideal share, within span after instant.
+
+    Only the comparators in tags count: one far from its trip has its whole tail on one side,
+    so a kick reaches only that side's input and means nothing.
+    """
     time = table["time"]
     largest = 0.0
-    for tag in OUTPUTS:
-        error = tap_error(table, tag)
+    for tag in tags:
+        error = input_error(table, tag)
         base = measure.value_at(time, error, max(instant - before, time[0]))
         mask = (time >= instant) & (time <= instant + span)
         if mask.any():
@@ -95,7 +102,7 @@ def check_ramp(table, turn, misses):
         misses.append("rising edges out of thermometer order")
     if len(falls) == 3 and not falls["440"] < falls["425"] < falls["300"]:
         misses.append("falling edges out of thermometer order")
-    kicks = [kick_after(table, t, 200e-6) for t in list(rises.values()) + list(falls.values())]
+    kicks = [kick_after(table, t, 200e-6, [tag]) for tag, t in list(rises.items()) + list(falls.items())]
     return max(kicks, default=0.0)
 
 
@@ -107,7 +114,7 @@ def check_park(table, tag, state, settle, toggles, misses):
         moved = edges_between(table, other, settle, table["time"][-1])
         if moved:
             misses.append(f"a{other} moved {len(moved)} times while parked for a{tag}")
-    return max(kick_after(table, toggle, 0.9e-3, before=50e-6) for toggle in toggles)
+    return max(kick_after(table, toggle, 0.9e-3, [tag], before=50e-6) for toggle in toggles)
 
 
 def check_edge(table, start, expected, misses, name):

@@ -158,6 +158,7 @@ def ramp_table(order_up, order_down, extra=()):
     table = table_for(time, vbat, outputs)
     for tag in post.OUTPUTS:
         table[post.tap(tag)] = post.RATIOS[tag] * vbat
+        table[post.REFERENCES[tag]] = np.full_like(time, 1.2)
     return table
 
 
@@ -176,12 +177,20 @@ def test_ramp_out_of_order_or_chattering_is_a_miss():
     assert any("a425" in miss for miss in misses)
 
 
-def test_kick_is_measured_at_the_tap():
+def test_kick_is_measured_across_the_comparator_input():
     table = ramp_table(["300", "425", "440"], ["440", "425", "300"])
     time = table["time"]
-    table["v(xdut.tap440)"] = table["v(xdut.tap440)"] - 2e-3 * ((time > 11e-3) & (time < 11.05e-3))
+    pulse = (time > 11e-3) & (time < 11.05e-3)
+    table["v(xdut.tap440)"] = table["v(xdut.tap440)"] - 2e-3 * pulse
     assert post.kick_after(table, 11e-3, 200e-6) == pytest.approx(2e-3, rel=1e-3)
     assert post.kick_after(table, 15e-3, 200e-6) == pytest.approx(0.0, abs=1e-9)
+    assert post.kick_after(table, 11e-3, 200e-6, ["300", "425"]) == pytest.approx(0.0, abs=1e-9)
+    # the same kick on the matched reference is common mode and cancels
+    table["v(xdut.ref440)"] = table["v(xdut.ref440)"] - 2e-3 * pulse
+    assert post.kick_after(table, 11e-3, 200e-6) == pytest.approx(0.0, abs=1e-9)
+    # a kick on the reference alone counts with its sign
+    table["v(xdut.tap440)"] = post.RATIOS["440"] * table["v(vbat)"]
+    assert post.kick_after(table, 11e-3, 200e-6) == pytest.approx(2e-3, rel=1e-3)
 
 
 def test_main_needs_a_folder(monkeypatch):

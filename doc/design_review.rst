@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it at the worst corner. A second review of the plan added the SPEED
+kick case at the end of the table. Each finding below names the run that
+covers it and how that run stands on the current schematic. "Met at tt" means
+the row was run at the typical corner; the slow and fast corners and the
+mismatch samples are run by ``signoff run signoff/monitor.toml`` and their
+figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - Hysteresis at 3.00 V falls under 15 mV at ss, 3.0 V, 0 °C: DIBL of a
+       short pair and a slope factor of 1.15 to 1.25 give 10 to 15 mV with
+       alpha = 8/7.
+     - serious
+     - NMOS cascodes at VCAS on the pair drains, pair 80/4 um, alpha = 7/6.
+     - ``hysteresis_300_slow`` and ``_fast`` at every corner. 27.6 mV at tt.
+   * - Gate-drain kickback at TAP425 and TAP440 when the latch flips in fast
+       mode opposes the flip and can make it re-trip.
+     - serious
+     - The cascodes hold the pair drains still. The function bench counts
+       every edge and prints the largest input kick at a transition.
+     - ``function`` at every corner. Clean at tt, largest kick 0.08 mV at the
+       comparator input.
+   * - Speed-up capacitors of a few pF let TAP300 jump, swing back and
+       settle over 100 us, so a 4.40 to 2.70 V brown-out switches ABOVE_3V00
+       three times.
+     - serious
+     - A compensated pair, tuned with the string's own capacitance. It came
+       out at 45 and 63.6 pF (see the design notes).
+     - ``function`` brown-out and hot-plug edges in fast mode. One edge per
+       threshold at tt.
+   * - The slow-mode delay budget rested on loads and a bias current the plan
+       could not give (1 pF load nodes, I = UT ln(8)/R without n).
+     - serious
+     - Long narrow load units near IC = 1, each output node under 0.3 pF; R
+       set for UT ln(8)/R = 20 nA.
+     - ``delay_slow`` at every corner. 19.0 us at tt against 100 us.
+   * - The start-up row could not pass a 1 ms supply ramp when time was
+       counted from the start of the ramp.
+     - serious
+     - Time is counted from VDD crossing 3.0 V (or reaching its final value
+       where that is 3.0 V), EN rising or VREF arriving.
+     - ``startup`` at every corner. 236 us at tt, set by the VREF case.
+   * - The planned noise method read 2 to 8 times low and left the latch
+       state to chance.
+     - serious
+     - ``inoise_total`` over 1 Hz to 100 kHz with the cell source as input,
+       the latch held low by ``.nodeset`` 5 mV above the centre.
+     - ``noise`` at every corner. 0.36 mV at tt against 2 mV.
+   * - The trip ramp rate was not given, and a fast ramp adds twice rate times
+       lag to the hysteresis.
+     - minor
+     - 2 mV/ms within 30 mV of each threshold, maximum time step 5 us.
+     - ``trip_slow`` and ``trip_fast``.
+   * - SPEED changing inside a window was never exercised.
+     - minor
+     - The function bench parks the cell and toggles SPEED both ways.
+     - ``function``, together with the last case below.
+   * - VREF missing or late leaves the outputs undefined.
+     - minor
+     - VREF must be valid before EN. The start-up bench has a case with VREF
+       arriving after EN.
+     - ``startup``. Outputs correct 236 us after VREF arrives at tt.
+   * - The centre budget was optimistic (rhigh width term, load units near
+       IC = 1).
+     - minor
+     - Random total 14 mV at 4.40 V (3 sigma), 11 mV margin.
+     - ``centre_*`` rows with 30 samples at three corners.
+   * - The hysteresis is sensitive to load mismatch (1 % on alpha moves it by
+       6.5 %).
+     - minor
+     - Load stacks keep sigma(alpha) near 1.4 %.
+     - The spread over the mismatch samples goes into the datasheet, which is
+       not written yet.
+   * - A SPEED change at 4.40 V with ABOVE_4V40 high drops the tail 12.5
+       times, so the pair's sources and drains move about 70 mV and pull
+       TAP440 through the pair's overlap capacitance. Near a trip this flips
+       the output, and a bench that parks only at the centre misses it.
+     - serious
+     - The bench toggles SPEED both ways in both output states, at the centre
+       and 5 mV inside each trip. Sub-tap capacitor pairs alone were not
+       enough: 5.5 fC a toggle still flipped ABOVE_4V40 parked 5 mV above its
+       lower trip. REF425 and REF440 now reach their comparators through an
+       RC matched to the sub-tap, so the kick is common mode.
+     - ``function`` at every corner. Clean at tt.
