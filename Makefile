@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function trip_slow trip_fast noise step supply battery startup stability
 
-.PHONY: sim test pending signoff check plots
+.PHONY: sim test pending signoff check
 
 # every bench once at the typical corner, without mismatch (make -j sim runs them side by side)
 sim: $(addprefix sim-,$(BENCHES))
@@ -26,5 +26,3 @@ signoff:
 
 check: test pending signoff
 
-plots:
-	$(PYTHON) -m foycell_window.plots

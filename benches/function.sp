@@ -1,7 +1,7 @@
 * foycell-window function: ramps in both modes, SPEED toggles, brown-out and hot-plug edges
 
 .param spd0=0 spd1=0 tsw1=1 tsw2=2
-.param ich=100u rcell=1k rpin=1T
+.param rcell=1k rpin=1T
 .param p00=2.7 th=0.5m p0=2.7 t0=0.6m t1=0.8m tm=100n p1=2.7 tend=1
 
 .include $ROOT/benches/supply.inc
@@ -10,11 +10,9 @@
 vspeed spsrc 0 pwl(0 {vdd*spd0} {tsw1} {vdd*spd0} {tsw1+100n} {vdd*spd1} {tsw2} {vdd*spd1} {tsw2+100n} {vdd*spd0})
 rspeed spsrc speed 1k
 
-* cell: 1 uF behind 1 kOhm, charged up then down by 100 uA
-icharge 0 cell pwl(0 0 1m 0 1.0001m {ich} 21m {ich} 21.0002m {-ich} 41m {-ich} 41.0001m 0)
-ccell cell 0 1u
+* cell: its open-circuit voltage behind 1 kOhm, from 2.7 V to 4.7 V and back at 100 mV/ms
+vcell cell 0 pwl(0 2.7 1m 2.7 21m 4.7 41m 2.7 42m 2.7)
 rcell cell vbat {rcell}
-.ic v(cell)=2.7
 
 * pin driver for parking and edges, 100 ohm with 100 ns edges
 vpin pinsrc 0 pwl(0 {p00} {th} {p00} {t0} {p0} {t1} {p0} {t1+tm} {p1} {tend} {p1})

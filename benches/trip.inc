@@ -6,9 +6,9 @@
 vspeed spsrc 0 {vdd*spd}
 rspeed spsrc speed 1k
 
-* cell: its open-circuit voltage behind 1 kOhm, 2 mV/ms within 30 mV of each threshold
+* cell: its open-circuit voltage behind 1 kOhm, 2 mV/ms within 45 mV of each threshold
 * and 100 mV/ms between
-.param w=0.03 fast=100 slow=2
+.param w=0.045 fast=100 slow=2
 .param t1={0.5m + (3.00-w-2.85)/fast}
 .param t2={t1 + 2*w/slow}
 .param t3={t2 + 2*w/slow}
@@ -26,7 +26,7 @@ rcell cell vbat 1k
 
 .control
 save v(vdd) v(vbat) v(a300) v(a425) v(a440)
-tran 1u 197m 0 5u
+tran 1u 286m 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(vdd) v(vbat) v(a300) v(a425) v(a440)

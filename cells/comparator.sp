@@ -3,47 +3,45 @@
 .subckt comparator INP INM OUTA OUTB TAIL VCAS VDD VSS
 
 * input pair
-* 80/4 keeps the pair in weak inversion at 250 nA a side, 0.39 mV sigma each
-xm1 da INP TAIL VSS sg13_hv_nmos w=80u l=4u ng=4
-xm2 db INM TAIL VSS sg13_hv_nmos w=80u l=4u ng=4
+xm1 da INP TAIL VSS sg13_hv_nmos w=80u l=4u ng=4 $ weak inversion at 250 nA, 0.39 mV sigma
+xm2 db INM TAIL VSS sg13_hv_nmos w=80u l=4u ng=4 $ same as xm1
 
 * cascodes
-* hold both pair drains still, so DIBL and the latch swing stay off the taps
-xm3 OUTA VCAS da VSS sg13_hv_nmos w=20u l=2u ng=2
-xm4 OUTB VCAS db VSS sg13_hv_nmos w=20u l=2u ng=2
+* They hold both pair drains still, so DIBL and the latch swing stay off the taps.
+xm3 OUTA VCAS da VSS sg13_hv_nmos w=20u l=2u ng=2 $ weak inversion, small load on VCAS
+xm4 OUTB VCAS db VSS sg13_hv_nmos w=20u l=2u ng=2 $ same as xm3
 
-* load units, 1/10 each, near IC = 1 at 3 nA
-* a unit is long and narrow so that 13 of them stay under 0.3 pF a node
-* with 1.4 % sigma on alpha
+* Load units are 1/10, near IC = 1 at 3 nA. Long and narrow, 13 of them keep each
+* output node under 0.3 pF with 1.4 % sigma on alpha.
 
 * diode loads, 6 units a side
-xda1 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xda2 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xda3 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xda4 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xda5 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xda6 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xdb1 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xdb2 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xdb3 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xdb4 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xdb5 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xdb6 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u
+xda1 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xda2 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xda3 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xda4 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xda5 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xda6 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xdb1 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xdb2 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xdb3 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xdb4 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xdb5 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xdb6 OUTB OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
 
 * cross-coupled loads, 7 units a side
-xxa1 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xxa2 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xxa3 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xxa4 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xxa5 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xxa6 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xxa7 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u
-xxb1 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xxb2 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xxb3 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xxb4 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xxb5 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xxb6 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u
-xxb7 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u
+xxa1 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxa2 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxa3 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxa4 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxa5 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxa6 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxa7 OUTA OUTB VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxb1 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxb2 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxb3 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxb4 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxb5 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxb6 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
+xxb7 OUTB OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit
 
 .ends comparator

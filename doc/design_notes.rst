@@ -54,8 +54,12 @@ The VCAS branch now runs at 10 nA from a half-width PMOS (189 nA at fast).
 was retargeted to 1.60 V at tt (1.69 V at slow).
 
 **Start-up pulled pgate nearly to VSS.** A 2 um kick device gave supply spikes
-of 80 to 210 uA and microamp pulses into the bank. At 20 um the spike is 7 to
-14 uA and start-up takes 30 to 58 us.
+of 80 to 210 uA and microamp pulses into the bank. At 20 um the spike was 7 to
+14 uA, but VCAS still overshot to 2.87 V at the slow corner while the kick
+pulled pgate down, and the cascodes' drains jumped with it. The kick now feeds
+the NMOS diode through a source follower instead, so R limits what the 8x
+device draws and the mirrors start near their final current. VCAS peaks at
+1.55 V at the fast corner.
 
 Comparator and bank
 -------------------
@@ -72,16 +76,30 @@ the networks they match, so the bank keeps MOS devices only. VREF arriving
 after EN now takes 236 us to give correct outputs, which is the slowest
 start-up case.
 
+**Power-up and EN leave the taps off for milliseconds.** With VDD at 0 V each
+input pair sits with 1.2 V on its gate and 0 V on its source, fully inverted.
+When the tail starts, the source rises to about 0.55 V and the channel charge
+goes into the tap. We saw TAP300 7.4 mV high (18 mV at the pin) at tt and
+REF440 up to 45 mV off for a few tens of microseconds, and TAP300 then
+returns with its own 1.9 ms time constant (17.9 MOhm on 108 pF). The trips are
+therefore displaced for a few milliseconds after power-up or EN. The start-up
+row counts only until the outputs are right at 4.30 V, which hides it, so the
+datasheet will have to state a settling time.
+
 Benches and simulation
 ----------------------
 
 **The operating point failed to converge at some pin voltages.** The bias loop
 has a dead state and each latch is bistable inside its window, and a run that
 followed another sometimes failed all of gmin and source stepping. ngspice then
-uses a transient operating point that leaves TAP300 (17.9 MOhm on 108 pF) up
-to 2 mV off, which moved the measured trips by up to 5 mV. Every bench now
-gives the bias loop a ``.nodeset``, starts each run with the pin at 2.7 V or the
-supply at 0 V, and the options allow 500 DC iterations and 100 source steps.
+falls back to 10 us of transient, which leaves TAP300 (1.9 ms time constant)
+up to 2 mV off and moved the measured trips by up to 5 mV. In the first full
+run 22 to 48 of 90 trip runs gave no value at all. Starting every run from
+VDD at 0 V instead showed the power-up kick above. Every bench now gives the
+bias loop a ``.nodeset``, the options allow 500 DC iterations and 100 source
+steps, and where those still fail the operating point comes from 20 ms of
+transient with the sources ramped over 1 ms (``optran 1 1 1 10u 20m 1m``), so
+the taps settle before the run starts.
 
 **Transients stopped with "timestep too small" at fast-mode latch flips.** It
 struck at random flips with a maximum step of 20 us and depended on the

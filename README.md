@@ -59,7 +59,7 @@ make check    # unit tests, the open items, then the whole sign-off
   line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
   that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with numpy, scipy and pytest (`.ci/run` installs them).
+- Python 3 with numpy and pytest (`.ci/run` installs them).
 
 ## Open items
 
