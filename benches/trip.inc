@@ -25,9 +25,9 @@ rcell cell vbat 1k
 .include $ROOT/benches/fixture.inc
 
 .control
-save v(vdd) v(vbat) v(a300) v(a425) v(a440)
+save v(vdd) v(cell) v(vbat) v(a300) v(a425) v(a440)
 tran 1u 286m 0 5u
 set wr_singlescale
 set wr_vecnames
-wrdata trip.txt v(vdd) v(vbat) v(a300) v(a425) v(a440)
+wrdata trip.txt v(vdd) v(cell) v(vbat) v(a300) v(a425) v(a440)
 .endc

@@ -112,3 +112,28 @@ repeat we tried.
 At 100 mV/ms the latch lags by tens of microseconds, so a position 5 mV
 inside a ramp trip could lie past the real one. The bench now finds each fast
 mode trip again at 2 mV/ms before it parks the cell.
+
+**Some mismatch samples tripped outside the slow band.** With 2 mV/ms only
+within 30 mV of each threshold, 3 of 30 samples at each corner put a trip on
+the 100 mV/ms shoulder, and the trip bench refused them. The band is now
+45 mV each side, which costs 45 % more simulated time.
+
+**The cell's initial charge was lost when the operating point fell back to a
+transient.** The function bench charged a 1 uF cell from ``.ic`` at 2.7 V, and
+at the slow corner ``optran`` ramped it from 0 V instead, so the ramp ended at
+2.0 V. The cell is now its open-circuit voltage, a ramped source, behind its
+1 kOhm, as in the trip benches. At the pin this is the same 1 kOhm source.
+
+**The noise bench cannot hold the latch at the slow corner.** At ss, 3.0 V,
+0 °C the operating point converges only through the transient fallback, which
+ramps every source together. The latch then ends wherever the taps' ramp left
+it, and the 4.25 V comparator ends low with the cell 5 mV above its threshold.
+In the high state the 3.00 V and 4.40 V comparators give an input-referred
+noise of 3.1 and 4.6 V rms, which means the .noise gain there is near zero and
+the figure is meaningless. The row stays open at that corner. At tt and fast the
+noise is 0.37 and 0.33 mV.
+
+**The trip bench lost output edges at the fast corner.** It found the slow
+ramps from the pin voltage, and the ladder's load step when an output switched
+cut the ramp in two right at the edge. The slow stretches now come from the
+cell's open-circuit voltage.

@@ -59,7 +59,8 @@ figures are in the README.
    * - The trip ramp rate was not given, and a fast ramp adds twice rate times
        lag to the hysteresis.
      - minor
-     - 2 mV/ms within 30 mV of each threshold, maximum time step 5 us.
+     - 2 mV/ms within 45 mV of each threshold, so every mismatch sample trips
+       on the slow part, with a maximum time step of 5 us.
      - ``trip_slow`` and ``trip_fast``.
    * - SPEED changing inside a window was never exercised.
      - minor

@@ -169,10 +169,14 @@ def slow_segments(time, vbat, fastest=10.0, slowest=0.5):
 
 
 def trips(table, notes):
-    """Pin voltages where each output rises and falls on the slow ramps through its threshold."""
+    """Pin voltages where each output rises and falls on the slow ramps through its threshold.
+
+    The ramps are found on the cell's open-circuit voltage, which has no steps where the
+    ladder's load or an output edge moves the pin.
+    """
     time, vbat = table["time"], table["v(vbat)"]
     found = {}
-    for start, stop, direction in slow_segments(time, vbat):
+    for start, stop, direction in slow_segments(time, table["v(cell)"]):
         low = measure.value_at(time, vbat, start)
         high = measure.value_at(time, vbat, stop)
         for tag, target in TARGETS.items():
@@ -198,6 +202,8 @@ def trips(table, notes):
 def trip(folder):
     notes = []
     table = load(folder, "trip.txt")
+    if "v(cell)" not in table:
+        raise measure.MeasureError("trip.txt has no column v(cell)")
     found = trips(table, notes)
     for note in notes:
         print(f"note: {note}")

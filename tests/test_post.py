@@ -47,29 +47,43 @@ def trip_table(trips):
         rise_at = up_start + (rising - (post.TARGETS[tag] - 0.03)) / rate
         fall_at = down_start + ((post.TARGETS[tag] + 0.03) - falling) / rate
         outputs[tag] = logic(time, [rise_at], [fall_at])
-    return table_for(time, vbat, outputs)
+    table = table_for(time, vbat, outputs)
+    table["v(cell)"] = vbat.copy()
+    # the pin dips 1 mV at each output edge, as the ladder's load moves it
+    for tag in post.OUTPUTS:
+        table["v(vbat)"] = table["v(vbat)"] - 1e-3 * (np.abs(np.gradient(outputs[tag])) > 0)
+    return table
 
 
 def test_trips_give_centre_and_hysteresis():
     wanted = {"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)}
     found = post.trips(trip_table(wanted), [])
     for tag, (rising, falling) in wanted.items():
-        assert found[(tag, 1)] == pytest.approx(rising, abs=2e-5)
-        assert found[(tag, -1)] == pytest.approx(falling, abs=2e-5)
+        assert found[(tag, 1)] == pytest.approx(rising, abs=1.1e-3)
+        assert found[(tag, -1)] == pytest.approx(falling, abs=1.1e-3)
 
 
 def test_trip_prints_signed_hysteresis(tmp_path, capsys):
     # the 4.25 V output rises below where it falls: the hysteresis must come out negative
     wanted = {"300": (3.012, 2.990), "425": (4.240, 4.262), "440": (4.421, 4.383)}
     table = trip_table(wanted)
-    names = ["time", "v(vdd)", "v(vbat)"] + [post.output(tag) for tag in post.OUTPUTS]
+    names = ["time", "v(vdd)", "v(cell)", "v(vbat)"] + [post.output(tag) for tag in post.OUTPUTS]
     data = np.column_stack([table[name] for name in names])
     np.savetxt(tmp_path / "trip.txt", data, header=" ".join(names), comments="")
     post.trip(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["hysteresis_300"]) == pytest.approx(22.0, abs=0.05)
-    assert float(printed["hysteresis_425"]) == pytest.approx(-22.0, abs=0.05)
-    assert float(printed["centre_440"]) == pytest.approx(4.402, abs=5e-5)
+    assert float(printed["hysteresis_300"]) == pytest.approx(22.0, abs=1.1)
+    assert float(printed["hysteresis_425"]) == pytest.approx(-22.0, abs=1.1)
+    assert float(printed["centre_440"]) == pytest.approx(4.402, abs=1.1e-3)
+
+
+def test_trip_needs_the_cell_column(tmp_path):
+    table = trip_table({"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)})
+    names = ["time", "v(vdd)", "v(vbat)"] + [post.output(tag) for tag in post.OUTPUTS]
+    data = np.column_stack([table[name] for name in names])
+    np.savetxt(tmp_path / "trip.txt", data, header=" ".join(names), comments="")
+    with pytest.raises(measure.MeasureError):
+        post.trip(tmp_path)
 
 
 def test_trips_fail_without_an_edge():

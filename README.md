@@ -25,6 +25,17 @@ pin, so the ladder stays connected when the monitor is off.
     bias: 20 nA beta multiplier, start-up, EN power-down ── IB300, IB425, IB440, VCAS
 ```
 
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| ladder | `cells/ladder.sp` | 935 rhigh units in 59 instances, taps at 374, 264 and 255 units. MIM pairs compensate TAP300 (45 and 63.6 pF) and each sub-tap, and REF425 and REF440 reach their comparators through an RC matched to their sub-taps. |
+| bias | `cells/bias.sp` | Weak-inversion beta multiplier, I = UT ln(8)/R = 20 nA, with start-up, EN power-down, three 20 nA outputs and VCAS (1.6 V). |
+| comparator | `cells/comparator.sp` | NMOS pair 80/4 um with cascodes, diode loads of 6 units and cross-coupled loads of 7 units (alpha = 7/6). |
+| output_stage | `cells/output_stage.sp` | Mirrors of the diode loads into one rail-to-rail node, an inverter, and the EN pull-down. |
+| bank | `cells/bank.sp` | Three comparators with output stages and tail mirrors (2 units in slow mode, 25 in fast mode). |
+| monitor | `cells/monitor.sp` | The top level, with estimated wire loads. |
+
 ## Pins
 
 | Pin | Range | Function |
