@@ -73,8 +73,8 @@ rose. REF425 and REF440 now reach their comparators through an rhigh and MIM
 filter with the Thevenin resistance and capacitance of the matching sub-tap, so
 the same charge lands on both inputs. The filters sit in the ladder, beside
 the networks they match, so the bank keeps MOS devices only. VREF arriving
-after EN now takes 236 us to give correct outputs, which is the slowest
-start-up case.
+after EN now takes 236 us at tt to give correct outputs, since REF425 and
+REF440 follow it with a 38 us time constant.
 
 **Power-up and EN leave the taps off for milliseconds.** With VDD at 0 V each
 input pair sits with 1.2 V on its gate and 0 V on its source, fully inverted.

@@ -4,10 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. A second review of the plan added the SPEED
 kick case at the end of the table. Each finding below names the run that
-covers it and how that run stands on the current schematic. "Met at tt" means
-the row was run at the typical corner; the slow and fast corners and the
-mismatch samples are run by ``signoff run signoff/monitor.toml`` and their
-figures are in the README.
+covers it and how that run stands on the current schematic. The figures are
+from ``signoff run signoff/monitor.toml`` on the schematic at the tt, slow and
+fast corners, as CI runs it, and the README lists every row.
 
 .. list-table::
    :header-rows: 1
@@ -22,40 +21,42 @@ figures are in the README.
        alpha = 8/7.
      - serious
      - NMOS cascodes at VCAS on the pair drains, pair 80/4 um, alpha = 7/6.
-     - ``hysteresis_300_slow`` and ``_fast`` at every corner. 27.6 mV at tt.
+     - ``hysteresis_300_slow`` and ``_fast`` at every corner. Met, 25.0 mV
+       at worst (slow corner, fast mode).
    * - Gate-drain kickback at TAP425 and TAP440 when the latch flips in fast
        mode opposes the flip and can make it re-trip.
      - serious
      - The cascodes hold the pair drains still. The function bench counts
        every edge and prints the largest input kick at a transition.
-     - ``function`` at every corner. Clean at tt, largest kick 0.08 mV at the
-       comparator input.
+     - ``function`` at every corner. Met at all three, largest kick at a
+       transition 0.05 mV at the comparator input (tt).
    * - Speed-up capacitors of a few pF let TAP300 jump, swing back and
        settle over 100 us, so a 4.40 to 2.70 V brown-out switches ABOVE_3V00
        three times.
      - serious
      - A compensated pair, tuned with the string's own capacitance. It came
        out at 45 and 63.6 pF (see the design notes).
-     - ``function`` brown-out and hot-plug edges in fast mode. One edge per
-       threshold at tt.
+     - ``function`` brown-out and hot-plug edges in fast mode. Met at all three
+       corners.
    * - The slow-mode delay budget rested on loads and a bias current the plan
        could not give (1 pF load nodes, I = UT ln(8)/R without n).
      - serious
      - Long narrow load units near IC = 1, each output node under 0.3 pF; R
        set for UT ln(8)/R = 20 nA.
-     - ``delay_slow`` at every corner. 19.0 us at tt against 100 us.
+     - ``delay_slow`` at every corner. Met, 23.5 us at worst (slow).
    * - The start-up row could not pass a 1 ms supply ramp when time was
        counted from the start of the ramp.
      - serious
      - Time is counted from VDD crossing 3.0 V (or reaching its final value
        where that is 3.0 V), EN rising or VREF arriving.
-     - ``startup`` at every corner. 236 us at tt, set by the VREF case.
+     - ``startup`` at every corner. Met, 368 us at worst (slow).
    * - The planned noise method read 2 to 8 times low and left the latch
        state to chance.
      - serious
      - ``inoise_total`` over 1 Hz to 100 kHz with the cell source as input,
        the latch held low by ``.nodeset`` 5 mV above the centre.
-     - ``noise`` at every corner. 0.36 mV at tt against 2 mV.
+     - ``noise`` at every corner. 0.37 mV at tt and 0.33 mV at fast. Open at
+       the slow corner, where the bench cannot hold the latch state.
    * - The trip ramp rate was not given, and a fast ramp adds twice rate times
        lag to the hysteresis.
      - minor
@@ -70,12 +71,13 @@ figures are in the README.
      - minor
      - VREF must be valid before EN. The start-up bench has a case with VREF
        arriving after EN.
-     - ``startup``. Outputs correct 236 us after VREF arrives at tt.
+     - ``startup``. Met, outputs correct 236 us after VREF arrives at tt.
    * - The centre budget was optimistic (rhigh width term, load units near
        IC = 1).
      - minor
      - Random total 14 mV at 4.40 V (3 sigma), 11 mV margin.
-     - ``centre_*`` rows with 30 samples at three corners.
+     - ``centre_*`` rows with 30 samples at three corners. Met, worst
+       4.3839 V at 4.40 V (slow corner, 3 sigma).
    * - The hysteresis is sensitive to load mismatch (1 % on alpha moves it by
        6.5 %).
      - minor
@@ -92,4 +94,6 @@ figures are in the README.
        enough: 5.5 fC a toggle still flipped ABOVE_4V40 parked 5 mV above its
        lower trip. REF425 and REF440 now reach their comparators through an
        RC matched to the sub-tap, so the kick is common mode.
-     - ``function`` at every corner. Clean at tt.
+     - ``function`` at every corner, and the project's own row
+       ``speed_toggle_kick`` (at most 1.36 mV at the comparator input). Met,
+       1.33 mV at worst (fast corner).

@@ -49,7 +49,41 @@ pin, so the ladder stays connected when the monitor is off.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by
+`signoff run signoff/monitor.toml` as `.ci/run` ran it on a clean clone of commit
+5bd4ffd. It covers the tt, slow (ss, 3.0 V, 0 °C, wcs) and fast (ff, 3.6 V,
+70 °C, bcs) corners, and the centre rows add 30 fixed-seed mismatch samples at
+each corner, taken as the mean ± 3 sigma. The noise figures at tt and fast come
+from `signoff sim signoff/monitor.toml noise` at those corners on the same
+netlist, and the noise row is still open at the slow corner. The verdict of that
+run is SIGNOFF OPEN.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Clean thermometer transitions, typical (function_typical) | 1 | 1 | tt | met |
+| Clean thermometer transitions (function) | 1 | 1 | every corner | met |
+| Window centre 3.00 V, slow / fast mode | 3.000 ± 0.035 V | 2.9931 / 2.9929 V | fast, 3 sigma | met |
+| Window centre 4.25 V, slow / fast mode | 4.250 ± 0.035 V | 4.2357 / 4.2365 V | slow, 3 sigma | met |
+| Window centre 4.40 V, slow / fast mode | 4.400 ± 0.035 V | 4.3839 / 4.3849 V | slow, 3 sigma | met |
+| Hysteresis 3.00 V, slow / fast mode | 15 to 60 mV | 26.3 / 25.0 mV | slow | met |
+| Hysteresis 4.25 V, slow / fast mode | 15 to 60 mV | 42.3 / 44.0 mV | fast | met |
+| Hysteresis 4.40 V, slow / fast mode | 15 to 60 mV | 43.7 / 45.5 mV | fast | met |
+| Noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | 2 mV rms | 0.37 mV (tt), 0.33 mV (fast) | slow not measured | open |
+| Delay, ±100 mV step, fast mode | 20 us (stretch 10 us) | 2.71 us | slow | met |
+| Delay, ±100 mV step, slow mode | 100 us | 23.5 us | slow | met |
+| Supply current, slow mode, 3.3 V, 27 °C | 1 uA | 0.360 uA | fast | met |
+| Supply current, fast mode, 3.3 V, 27 °C | 12 uA | 2.80 uA | fast | met |
+| Battery-pin current, 4.4 V, 70 °C | 100 nA | 87.0 nA | fast | met |
+| Start-up to a running reference and valid outputs | 500 us | 368 us | slow | met |
+| Peak loop gain of the bias loop | -3 dB | -9.62 dB | fast | met |
+| Input move after a SPEED change (project row) | 1.36 mV | 1.33 mV | fast | met |
+| Transitions per crossing, one-hour ramp (model) | 1 |  |  | model not built |
+| Model centres against the transistors | 5 mV |  |  | model not built |
+
+Typical values at tt: window centres within 0.1 mV of their targets,
+hysteresis 27.6, 38.5 and 39.9 mV in slow mode, 0.27 uA from VDD in slow mode
+and 2.1 uA in fast mode, and 65 nA into the pin at 4.4 V and 70 °C (benches
+trip_slow, supply and battery at tt).
 
 ## Using it
 
