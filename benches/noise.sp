@@ -1,14 +1,10 @@
-* foycell-window noise: .noise at each threshold in slow mode, latch held high 5 mV above the centre
+* foycell-window noise: .noise at each threshold in slow mode, latch held high 5 mV above the threshold
 
 .param vcell=3.005 s300=1 s425=0 s440=0
 
-* supply, reference and logic inputs through their source impedances
-vsup sup 0 {vdd}
-rsup sup vdd 10
-vrefsrc refsrc 0 {vref}
-rref refsrc vref 10k
-ven ensrc 0 {vdd}
-ren ensrc en 1k
+.include $ROOT/benches/supply.inc
+
+* logic inputs through their source impedance
 vspeed spsrc 0 0
 rspeed spsrc speed 1k
 
@@ -18,17 +14,14 @@ rcell cell vbat 1k noisy=0
 
 .include $ROOT/benches/fixture.inc
 
-
 * latch states: the comparator under test and the ones below it high. The cell sits 5 mV
-* over the threshold, so the ramped operating point below ends in that state too.
+* over the threshold, so that a transient operating point, which ramps the sources from
+* 0 V, also tends to end in that state. The bench checks the state after each op.
 .nodeset v(xdut.xbank.outa300)={vdd-0.7*s300} v(xdut.xbank.outb300)={vdd-0.7+0.7*s300}
 .nodeset v(xdut.xbank.outa425)={vdd-0.7*s425} v(xdut.xbank.outb425)={vdd-0.7+0.7*s425}
 .nodeset v(xdut.xbank.outa440)={vdd-0.7*s440} v(xdut.xbank.outb440)={vdd-0.7+0.7*s440}
 
 .control
-* Every operating point comes from 20 ms of transient with the sources ramped over 1 ms,
-* since gmin and source stepping fail at some corners and would leave the latch to chance.
-optran 0 0 0 10u 20m 1m
 set worst = 0
 set held = 1
 foreach k 300 425 440

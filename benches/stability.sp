@@ -2,13 +2,9 @@
 
 .param first=1 second=0
 
-* supply, reference and logic inputs through their source impedances
-vsup sup 0 {vdd}
-rsup sup vdd 10
-vrefsrc refsrc 0 {vref}
-rref refsrc vref 10k
-ven ensrc 0 {vdd}
-ren ensrc en 1k
+.include $ROOT/benches/supply.inc
+
+* logic inputs and the pin through their source impedances
 vspeed spsrc 0 0
 rspeed spsrc speed 1k
 vpin pinsrc 0 2.7

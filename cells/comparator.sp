@@ -11,8 +11,8 @@ xm2 db INM TAIL VSS sg13_hv_nmos w=80u l=4u ng=4 $ same as xm1
 xm3 OUTA VCAS da VSS sg13_hv_nmos w=20u l=2u ng=2 $ weak inversion, small load on VCAS
 xm4 OUTB VCAS db VSS sg13_hv_nmos w=20u l=2u ng=2 $ same as xm3
 
-* Load units are 1/10, near IC = 1 at 3 nA. Long and narrow, 13 of them keep each
-* output node under 0.3 pF with 1.4 % sigma on alpha.
+* Load units are 1/10, near IC = 1 at 3 nA. Long and narrow, 13 of them were sized by
+* hand for under 0.3 pF on each output node and about 1.4 % sigma on alpha.
 
 * diode loads, 6 units a side
 xda1 OUTA OUTA VDD VDD sg13_hv_pmos w=1u l=10u $ load unit

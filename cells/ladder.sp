@@ -9,100 +9,100 @@
 * saved by merging move the ratios by less than 35 ppm.
 
 * VSS to TAP440, 15 x 17 units
-xr1  low1   VSS    VSS rhigh w=0.5u l=418.2u
-xr2  low2   low1   VSS rhigh w=0.5u l=418.2u
-xr3  low3   low2   VSS rhigh w=0.5u l=418.2u
-xr4  low4   low3   VSS rhigh w=0.5u l=418.2u
-xr5  low5   low4   VSS rhigh w=0.5u l=418.2u
-xr6  low6   low5   VSS rhigh w=0.5u l=418.2u
-xr7  low7   low6   VSS rhigh w=0.5u l=418.2u
-xr8  low8   low7   VSS rhigh w=0.5u l=418.2u
-xr9  low9   low8   VSS rhigh w=0.5u l=418.2u
-xr10 low10  low9   VSS rhigh w=0.5u l=418.2u
-xr11 low11  low10  VSS rhigh w=0.5u l=418.2u
-xr12 low12  low11  VSS rhigh w=0.5u l=418.2u
-xr13 low13  low12  VSS rhigh w=0.5u l=418.2u
-xr14 low14  low13  VSS rhigh w=0.5u l=418.2u
-xr15 TAP440 low14  VSS rhigh w=0.5u l=418.2u
+xr1  low1   VSS    VSS rhigh w=0.5u l=418.2u $ 17 units
+xr2  low2   low1   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr3  low3   low2   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr4  low4   low3   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr5  low5   low4   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr6  low6   low5   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr7  low7   low6   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr8  low8   low7   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr9  low9   low8   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr10 low10  low9   VSS rhigh w=0.5u l=418.2u $ 17 units
+xr11 low11  low10  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr12 low12  low11  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr13 low13  low12  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr14 low14  low13  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr15 TAP440 low14  VSS rhigh w=0.5u l=418.2u $ 17 units
 
 * TAP440 to TAP425, 9 units
-xr16 TAP425 TAP440 VSS rhigh w=0.5u l=221.4u
+xr16 TAP425 TAP440 VSS rhigh w=0.5u l=221.4u $ 9 units
 
 * TAP425 to TAP300, 10 x 11 units
-xr17 mid1   TAP425 VSS rhigh w=0.5u l=270.6u
-xr18 mid2   mid1   VSS rhigh w=0.5u l=270.6u
-xr19 mid3   mid2   VSS rhigh w=0.5u l=270.6u
-xr20 mid4   mid3   VSS rhigh w=0.5u l=270.6u
-xr21 mid5   mid4   VSS rhigh w=0.5u l=270.6u
-xr22 mid6   mid5   VSS rhigh w=0.5u l=270.6u
-xr23 mid7   mid6   VSS rhigh w=0.5u l=270.6u
-xr24 mid8   mid7   VSS rhigh w=0.5u l=270.6u
-xr25 mid9   mid8   VSS rhigh w=0.5u l=270.6u
-xr26 TAP300 mid9   VSS rhigh w=0.5u l=270.6u
+xr17 mid1   TAP425 VSS rhigh w=0.5u l=270.6u $ 11 units
+xr18 mid2   mid1   VSS rhigh w=0.5u l=270.6u $ 11 units
+xr19 mid3   mid2   VSS rhigh w=0.5u l=270.6u $ 11 units
+xr20 mid4   mid3   VSS rhigh w=0.5u l=270.6u $ 11 units
+xr21 mid5   mid4   VSS rhigh w=0.5u l=270.6u $ 11 units
+xr22 mid6   mid5   VSS rhigh w=0.5u l=270.6u $ 11 units
+xr23 mid7   mid6   VSS rhigh w=0.5u l=270.6u $ 11 units
+xr24 mid8   mid7   VSS rhigh w=0.5u l=270.6u $ 11 units
+xr25 mid9   mid8   VSS rhigh w=0.5u l=270.6u $ 11 units
+xr26 TAP300 mid9   VSS rhigh w=0.5u l=270.6u $ 11 units
 
 * TAP300 to VBAT, 33 x 17 units
-xr27 high1  TAP300 VSS rhigh w=0.5u l=418.2u
-xr28 high2  high1  VSS rhigh w=0.5u l=418.2u
-xr29 high3  high2  VSS rhigh w=0.5u l=418.2u
-xr30 high4  high3  VSS rhigh w=0.5u l=418.2u
-xr31 high5  high4  VSS rhigh w=0.5u l=418.2u
-xr32 high6  high5  VSS rhigh w=0.5u l=418.2u
-xr33 high7  high6  VSS rhigh w=0.5u l=418.2u
-xr34 high8  high7  VSS rhigh w=0.5u l=418.2u
-xr35 high9  high8  VSS rhigh w=0.5u l=418.2u
-xr36 high10 high9  VSS rhigh w=0.5u l=418.2u
-xr37 high11 high10 VSS rhigh w=0.5u l=418.2u
-xr38 high12 high11 VSS rhigh w=0.5u l=418.2u
-xr39 high13 high12 VSS rhigh w=0.5u l=418.2u
-xr40 high14 high13 VSS rhigh w=0.5u l=418.2u
-xr41 high15 high14 VSS rhigh w=0.5u l=418.2u
-xr42 high16 high15 VSS rhigh w=0.5u l=418.2u
-xr43 high17 high16 VSS rhigh w=0.5u l=418.2u
-xr44 high18 high17 VSS rhigh w=0.5u l=418.2u
-xr45 high19 high18 VSS rhigh w=0.5u l=418.2u
-xr46 high20 high19 VSS rhigh w=0.5u l=418.2u
-xr47 high21 high20 VSS rhigh w=0.5u l=418.2u
-xr48 high22 high21 VSS rhigh w=0.5u l=418.2u
-xr49 high23 high22 VSS rhigh w=0.5u l=418.2u
-xr50 high24 high23 VSS rhigh w=0.5u l=418.2u
-xr51 high25 high24 VSS rhigh w=0.5u l=418.2u
-xr52 high26 high25 VSS rhigh w=0.5u l=418.2u
-xr53 high27 high26 VSS rhigh w=0.5u l=418.2u
-xr54 high28 high27 VSS rhigh w=0.5u l=418.2u
-xr55 high29 high28 VSS rhigh w=0.5u l=418.2u
-xr56 high30 high29 VSS rhigh w=0.5u l=418.2u
-xr57 high31 high30 VSS rhigh w=0.5u l=418.2u
-xr58 high32 high31 VSS rhigh w=0.5u l=418.2u
-xr59 VBAT   high32 VSS rhigh w=0.5u l=418.2u
+xr27 high1  TAP300 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr28 high2  high1  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr29 high3  high2  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr30 high4  high3  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr31 high5  high4  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr32 high6  high5  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr33 high7  high6  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr34 high8  high7  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr35 high9  high8  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr36 high10 high9  VSS rhigh w=0.5u l=418.2u $ 17 units
+xr37 high11 high10 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr38 high12 high11 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr39 high13 high12 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr40 high14 high13 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr41 high15 high14 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr42 high16 high15 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr43 high17 high16 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr44 high18 high17 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr45 high19 high18 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr46 high20 high19 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr47 high21 high20 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr48 high22 high21 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr49 high23 high22 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr50 high24 high23 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr51 high25 high24 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr52 high26 high25 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr53 high27 high26 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr54 high28 high27 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr55 high29 high28 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr56 high30 high29 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr57 high31 high30 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr58 high32 high31 VSS rhigh w=0.5u l=418.2u $ 17 units
+xr59 VBAT   high32 VSS rhigh w=0.5u l=418.2u $ 17 units
 
 * TAP300 speed-up pair
 * The pair is trimmed 0.5 % above a plain RC match, so the tap jumps just past its
 * final value and sags back onto it while the string's own 2.2 pF charges. The sag
 * goes as 1/C, which is why both sides are large. With 20/28 pF it is 2 % and TAP300
 * takes over a millisecond to creep back.
-xctop VBAT   TAP300 cap_cmim w=70u l=71.32u m=6
-xcbot TAP300 VSS    cap_cmim w=70u l=67.15u m=9
+xctop VBAT   TAP300 cap_cmim w=70u l=71.32u m=6 $ 45 pF
+xcbot TAP300 VSS    cap_cmim w=70u l=67.15u m=9 $ 63.6 pF
 
 * TAP440 pair, 5.9 pF for under 1 mV per 5 fC kick
 * Top over bottom is set above 255/119 to cover the comparator gate on the tap.
-xct440 TAP300 TAP440 cap_cmim w=51.9u l=51.9u
-xcb440 TAP440 VSS    cap_cmim w=31.7u l=31.7u
+xct440 TAP300 TAP440 cap_cmim w=51.9u l=51.9u $ 4.05 pF
+xcb440 TAP440 VSS    cap_cmim w=31.7u l=31.7u $ 1.51 pF
 
 * TAP425 pair, same kick size, ratio above 264/110
-xct425 TAP300 TAP425 cap_cmim w=52.8u l=52.8u
-xcb425 TAP425 VSS    cap_cmim w=30.1u l=30.1u
+xct425 TAP300 TAP425 cap_cmim w=52.8u l=52.8u $ 4.19 pF
+xcb425 TAP425 VSS    cap_cmim w=30.1u l=30.1u $ 1.36 pF
 
 * VREF filters
 * REF425 and REF440 see the same R and C as their sub-taps (6.2 and 6.5 MOhm Thevenin,
 * 5.6 pF pair plus string), so a kick from the comparator's pair, as when SPEED moves
 * its tail, lands on both inputs alike. TAP300 sits on 108 pF and needs no match.
-xrf425a VREF   rf425a VSS rhigh w=0.5u l=639.6u
-xrf425b rf425a rf425b VSS rhigh w=0.5u l=639.6u
-xrf425c rf425b REF425 VSS rhigh w=0.5u l=639.6u
-xcf425  REF425 VSS    cap_cmim w=62.7u l=62.7u
-xrf440a VREF   rf440a VSS rhigh w=0.5u l=664.2u
-xrf440b rf440a rf440b VSS rhigh w=0.5u l=664.2u
-xrf440c rf440b REF440 VSS rhigh w=0.5u l=664.2u
-xcf440  REF440 VSS    cap_cmim w=62.7u l=62.7u
+xrf425a VREF   rf425a VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
+xrf425b rf425a rf425b VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
+xrf425c rf425b REF425 VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
+xcf425  REF425 VSS    cap_cmim w=62.7u l=62.7u $ 5.9 pF, the sub-tap's capacitance
+xrf440a VREF   rf440a VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
+xrf440b rf440a rf440b VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
+xrf440c rf440b REF440 VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
+xcf440  REF440 VSS    cap_cmim w=62.7u l=62.7u $ 5.9 pF, the sub-tap's capacitance
 
 .ends ladder

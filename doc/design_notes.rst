@@ -80,7 +80,8 @@ REF440 follow it with a 38 us time constant.
 input pair sits with 1.2 V on its gate and 0 V on its source, fully inverted.
 When the tail starts, the source rises to about 0.55 V and the channel charge
 goes into the tap. We saw TAP300 7.4 mV high (18 mV at the pin) at tt and
-REF440 up to 45 mV off for a few tens of microseconds, and TAP300 then
+the inputs of the 4.25 V and 4.40 V comparators up to 45 mV apart for a few
+tens of microseconds, and TAP300 then
 returns with its own 1.9 ms time constant (17.9 MOhm on 108 pF). The trips are
 therefore displaced for a few milliseconds after power-up or EN. The start-up
 row counts only until the outputs are right at 4.30 V, which hides it, so the

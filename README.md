@@ -53,10 +53,9 @@ Every figure below is from the schematic (no layout is drawn yet), simulated by
 `signoff run signoff/monitor.toml` as `.ci/run` ran it on a clean clone of commit
 5bd4ffd. It covers the tt, slow (ss, 3.0 V, 0 °C, wcs) and fast (ff, 3.6 V,
 70 °C, bcs) corners, and the centre rows add 30 fixed-seed mismatch samples at
-each corner, taken as the mean ± 3 sigma. The noise figures at tt and fast come
-from `signoff sim signoff/monitor.toml noise` at those corners on the same
-netlist, and the noise row is still open at the slow corner. The verdict of that
-run is SIGNOFF OPEN.
+each corner, taken as the mean ± 3 sigma. The noise figures at tt and fast are
+what the noise bench printed in that run, and the noise row is still open at
+the slow corner. The verdict of that run is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -80,10 +79,12 @@ run is SIGNOFF OPEN.
 | Transitions per crossing, one-hour ramp (model) | 1 |  |  | model not built |
 | Model centres against the transistors | 5 mV |  |  | model not built |
 
-Typical values at tt: window centres within 0.1 mV of their targets,
-hysteresis 27.6, 38.5 and 39.9 mV in slow mode, 0.27 uA from VDD in slow mode
-and 2.1 uA in fast mode, and 65 nA into the pin at 4.4 V and 70 °C (benches
-trip_slow, supply and battery at tt).
+Typical values at tt from the same run: window centres within 0.1 mV of their
+targets, hysteresis 27.6, 38.5 and 39.9 mV in slow mode (trip_slow), and
+0.27 uA from VDD in slow mode and 2.1 uA in fast mode (supply). The battery
+bench gave 65 nA into the pin at 4.4 V and 70 °C at tt in
+`signoff sim signoff/monitor.toml battery --corner tt`, which the sign-off run
+does not make, since that row holds at the fast corner only.
 
 ## Using it
 
