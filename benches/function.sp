@@ -58,7 +58,7 @@ alterparam th=0.6m
 alterparam t0=0.7m
 alterparam t1=0.9m
 alterparam tm=15m
-alterparam tend=15.9m
+alterparam tend=16m
 foreach k 300 425 440
   if $k = 300
     set cu = $up300

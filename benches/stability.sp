@@ -22,6 +22,8 @@ iinjp 0 xdut.xbias.pgate dc 0 ac {second}
 ac dec 20 1 1g
 let z11 = v(xdut.xbias.ngate)
 let z21 = v(xdut.xbias.pgate)
+let ibias = @n.xdut.xbias.xdioden.nsg13_hv_nmos[ids]
+set ibias_first = "$&ibias"
 set first = $curplot
 alterparam first=0
 alterparam second=1
@@ -32,7 +34,15 @@ let z22 = v(xdut.xbias.pgate)
 let loop = mag({$first}.z21*z12/({$first}.z11*z22))
 let peak = vecmax(loop)
 let db = 20*log10(peak)
-echo "loop_gain_db = $&db"
+
+* The loop also has a dead state, whose gain is no figure of the running loop.
+let ibias = @n.xdut.xbias.xdioden.nsg13_hv_nmos[ids]
+set ibias_second = "$&ibias"
+if ($ibias_first lt 5n) or ($ibias_second lt 5n)
+  echo "miss: the bias loop carries $ibias_first A and $ibias_second A in the AC runs"
+else
+  echo "loop_gain_db = $&db"
+end
 .endc
 
 .end

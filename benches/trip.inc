@@ -6,27 +6,35 @@
 vspeed spsrc 0 {vdd*spd}
 rspeed spsrc speed 1k
 
-* cell: its open-circuit voltage behind 1 kOhm, 2 mV/ms within 45 mV of each threshold
-* and 100 mV/ms between
-.param w=0.045 fast=100 slow=2
-.param t1={0.5m + (3.00-w-2.85)/fast}
-.param t2={t1 + 2*w/slow}
-.param t3={t2 + 2*w/slow}
-.param t4={t3 + (4.25-3.00)/fast}
-.param t5={t4 + 2*w/slow}
-.param t6={t5 + 2*w/slow}
-.param t7={t6 + (4.40-4.25)/fast}
-.param t8={t7 + 2*w/slow}
-.param t9={t8 + 2*w/slow}
-vcell cell 0 pwl(0 2.85 0.5m 2.85 {t1} {3.00-w} {t2} {3.00+w} {t3} {3.00-w}
-+ {t4} {4.25-w} {t5} {4.25+w} {t6} {4.25-w} {t7} {4.40-w} {t8} {4.40+w} {t9} {4.40-w})
+* cell: its open-circuit voltage behind 1 kOhm, at 100 mV/ms between the thresholds and at the
+* bench's slow rate through each, up from 20 mV below the threshold to 45 mV above it and down
+* from 20 mV above to 45 mV below. A trip lies about half the hysteresis beyond its threshold, so
+* the near side can be short.
+* At tt each trip moves outwards by the rate times a lag of about 0.6 ms in slow mode and 0.18 ms
+* in fast mode. The slow rate is therefore 2 mV/ms in slow mode and 3.5 mV/ms in fast mode, which
+* keeps every trip within 0.3 mV of its value at 2 mV/ms.
+* A 1 uF cell behind 1 kOhm, fed by a current source, gave the same trips within 0.2 mV at tt. The
+* source stays because ngspice's transient operating-point fallback cannot keep a capacitor's charge.
+.param near=0.02 far=0.045 fast=100
+.param span={(near+far)/slow} turn={(far-near)/fast}
+.param t1={0.5m + (3.00-near-2.85)/fast}
+.param t2={t1 + span} t3={t2 + turn} t4={t3 + span}
+.param t5={t4 + (4.25-near-3.00+far)/fast}
+.param t6={t5 + span} t7={t6 + turn} t8={t7 + span}
+.param t9={t8 + (4.40-near-4.25+far)/fast}
+.param t10={t9 + span} t11={t10 + turn} t12={t11 + span}
+vcell cell 0 pwl(0 2.85 0.5m 2.85 {t1} {3.00-near} {t2} {3.00+far} {t3} {3.00+near} {t4} {3.00-far}
++ {t5} {4.25-near} {t6} {4.25+far} {t7} {4.25+near} {t8} {4.25-far}
++ {t9} {4.40-near} {t10} {4.40+far} {t11} {4.40+near} {t12} {4.40-far})
 rcell cell vbat 1k
+
+.tran 1u {t12 + 0.05m} 0 5u
 
 .include $ROOT/benches/fixture.inc
 
 .control
 save v(vdd) v(cell) v(vbat) v(a300) v(a425) v(a440)
-tran 1u 286m 0 5u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(vdd) v(cell) v(vbat) v(a300) v(a425) v(a440)

@@ -1,6 +1,6 @@
 * foycell-window trip points, slow mode
 
-.param spd=0
+.param spd=0 slow=2
 .include $ROOT/benches/trip.inc
 
 .end

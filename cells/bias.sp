@@ -10,7 +10,14 @@ xinvn ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum size
 xmirror ngate pgate VDD VDD sg13_hv_pmos w=20u l=10u ng=1 $ weak inversion, long L for rout
 xdiodep pgate pgate VDD VDD sg13_hv_pmos w=20u l=10u ng=1 $ matches xmirror and outputs
 xdioden ngate ngate VSS VSS sg13_hv_nmos w=10u l=5u ng=1 $ weak inversion, 50 um2 for matching
-xwide pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 m=8 $ 8x xdioden sets ln(8)
+xwide1 pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 $ one of eight copies of xdioden, ln(8)
+xwide2 pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 $ one of eight copies of xdioden, ln(8)
+xwide3 pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 $ one of eight copies of xdioden, ln(8)
+xwide4 pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 $ one of eight copies of xdioden, ln(8)
+xwide5 pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 $ one of eight copies of xdioden, ln(8)
+xwide6 pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 $ one of eight copies of xdioden, ln(8)
+xwide7 pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 $ one of eight copies of xdioden, ln(8)
+xwide8 pgate ngate nres VSS sg13_hv_nmos w=10u l=5u ng=1 $ one of eight copies of xdioden, ln(8)
 
 * R = UT ln(8) / 20 nA
 xr1 nres r1 VSS rhigh w=0.5u l=218u $ 2.8 MOhm in four, trimmed for 20 nA

@@ -80,8 +80,21 @@ xr59 VBAT   high32 VSS rhigh w=0.5u l=418.2u $ 17 units
 * final value and sags back onto it while the string's own 2.2 pF charges. The sag
 * goes as 1/C, which is why both sides are large. With 20/28 pF it is 2 % and TAP300
 * takes over a millisecond to creep back.
-xctop VBAT   TAP300 cap_cmim w=70u l=71.32u m=6 $ 45 pF
-xcbot TAP300 VSS    cap_cmim w=70u l=67.15u m=9 $ 63.6 pF
+xctop1 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
+xctop2 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
+xctop3 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
+xctop4 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
+xctop5 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
+xctop6 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
+xcbot1 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
+xcbot2 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
+xcbot3 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
+xcbot4 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
+xcbot5 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
+xcbot6 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
+xcbot7 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
+xcbot8 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
+xcbot9 TAP300 VSS    cap_cmim w=70u l=67.15u $ 7.07 pF, one of nine for 63.6 pF
 
 * TAP440 pair, 5.9 pF for under 1 mV per 5 fC kick
 * Top over bottom is set above 255/119 to cover the comparator gate on the tap.

@@ -61,6 +61,41 @@ the NMOS diode through a source follower instead, so R limits what the 8x
 device draws and the mirrors start near their final current. VCAS peaks at
 1.55 V at the fast corner.
 
+**Power-up and EN raise the outputs falsely.** A start-up bench with the cell
+at 2.90, 4.10, 4.32 and 4.55 V, which counts a wrong level or a second edge as a
+miss, found 47 misses at the slow corner on the schematic bank. The output
+stage's node x starts at 0 V with the supply, so every output comes up with VDD
+and stays high until the bank's mirrors pull x up some 90 us later. When the
+cascodes and tails start, the input pairs' channel charge empties into the
+taps. TAP440 also takes most of TAP425's charge through the 9 units between
+them, and REF440's filter matches only its own charge and not TAP300's slow
+part, so the 4.40 V comparator reads up to 150 mV high at the pin. A slow-mode
+latch set by that needs about 150 us more to recover. With VREF late, every
+comparator compares its tap with 0 V. The start-up row stays open.
+
+A first repair let the bias block release the bank through a qualified
+enable. Half the reference current charged 1.5 pF and the bank stayed disabled
+until that passed about 1.6 V, VCAS was held at VDD until about 0.9 V, the bank
+ran in fast mode until the release, and the loop started only once VREF was
+near 1 V. Start-up then took 282 us at tt and 444 us at the slow corner. At the
+fast corner the release came about 120 us after the start and ABOVE_4V40 still
+went high with the cell at 4.32 V (65 to 180 us in three cases), because the
+timer scales with the reference current and the kick does not. A release late
+enough for the fast corner (about 220 us) would put the slow corner near
+740 us. The release edge, where the bank's EN, ENB and SPEED switched at once,
+also stopped transients with "timestep too small" at node vdd above a 1 us
+step, and with it the transient operating point of function, step and trip
+runs (the function bench at tt, 2 of 30 trip_fast samples at the slow corner).
+That repair was taken out again.
+
+**The comparator inputs stay displaced for milliseconds after EN.** The channel
+charge lifts TAP300 by up to 54 mV at the pin, and the sub-taps carry the same
+error, because they divide from TAP300. It decays with TAP300's own time
+constant (17.9 MOhm on 108 pF). With the first repair each input was within
+1 mV at the pin 7.8 ms after EN at tt, 11.0 ms at the slow corner and 5.0 ms at
+the fast corner. The start-up bench prints these as settle_300_us,
+settle_425_us and settle_440_us.
+
 Comparator and bank
 -------------------
 
@@ -87,6 +122,75 @@ therefore displaced for a few milliseconds after power-up or EN. The start-up
 row counts only until the outputs are right at 4.30 V, which hides it, so the
 datasheet will have to state a settling time.
 
+**SPEED rising starved every tail.** The 23 fast-mode units of each channel had
+their gates (184 um2) at 0 V in slow mode and were switched onto IB300, IB425
+and IB440, which carry only 3 units of gate and 15 fF. At the slow corner with
+the cell at 4.40 V, IB440 fell from 0.639 to 0.006 V, and the tail stayed under
+1 % of its value for 11.6 us. SPEED falling turned both gate switches on at
+once through the inverter's delay and starved the tail for about 3 us. The
+fast-mode units now keep their gates on the reference, and one 4/0.45 um switch
+grounds their common source (sf300, sf425, sf440) when SPEED is high. With a
+single switch nothing can conduct out of turn, so the SPEED inverter is gone.
+The switch drops under 1 mV at 0.8 uA, which in weak inversion costs under 3 %
+of the fast-mode tail. In slow mode sf floats up to about 0.36 V at the fast
+corner, where the units stop conducting. On the schematic a park 5 mV inside
+the 4.40 V window at the fast corner then gave a SPEED kick of 1.197 mV, against
+1.33 mV for the old switching.
+
+**Shared mismatch draws.** The fast-mode units (m=23), xwide in the bias
+(m=8) and the TAP300 MIM units (m=6 and m=9) were single instances with m=, so
+each group drew one mismatch value and the netlist could not be compared with
+the drawn bank device by device. Every unit is now its own instance.
+
+Layout
+------
+
+**The kit's ntap1 cell broke the isolation rule.** The first n-tap ring around
+the load arrays was four ntap1 strips. That cell draws nBuLay as well, and the
+four nBuLay strips with the NWell formed the ring of an isolated PWell, which
+the deck checks (nmosi.d, 24 markers). The taps are now drawn from Activ,
+Cont and metal, with pSD over the substrate ties, and need no buried layer.
+
+**pSD spacing at the ring corners and rail ends.** The substrate-tie rails
+under the NMOS rows and the vertical strips of the p-tap ring came within
+0.24 um of the ring's other pSD, against 0.31 um (pSD.b). Each rail now starts
+0.6 um inside the ring, and the vertical strips stop 0.4 um short of the
+horizontal ones, with Metal1 closing the ring.
+
+**A pair-drain track coupled into TAP440.** In the first track order of the
+pair rows the TAP track ran beside the db track, with 30.5 fF between them,
+while the REF track ran beside VCAS. db follows the tail when SPEED moves it,
+so the extracted bank put about 3 fC more into each tap than into its
+reference, and the SPEED kick at 4.40 V rose from 1.197 to 1.669 mV at the fast
+corner against 1.36 mV. Each input track now runs between VCAS and one pair
+drain (da beside TAP, db beside REF, 34 fF each), and the kick came to
+1.285 mV in the same run (a park 5 mV below the upper trip, case 3 of the
+function bench, run alone).
+
+**The drawn bank's wiring slows every comparator.** Magic finds about 200 fF
+of wiring on each latch node (outa300, outb300), 100 fF on node x of each
+output stage and 125 fF on each tail, because the tracks cross the whole load
+array and run up the spines. The latch nodes were sized for under 0.3 pF in
+all. At the slow corner the step bench gave 90.0 us in slow mode and 9.2 us in
+fast mode on the extracted bank, against 23.5 and 2.7 us on the schematic. Both
+rows still hold, but with little margin in slow mode. A more compact load array
+with the output stage beside it is the fix.
+
+**The extracted bank doubles the simulation time.** The drawn bank has 312
+transistors against 146 in the first schematic, which had the 23 fast-mode
+tail units as one instance with m=23, and the arrays carry 87 dummies.
+A trip run at tt took 189 s against 98 s on the schematic, with the same number
+of time points. A maximum time step of 10 us in the trip benches would have
+halved that, but 3 of 30 mismatch samples of trip_fast at the slow corner then
+stopped with "timestep too small" at node vdd, so the step stays at 5 us.
+
+**The noise bench read devices inside the bank.** The extracted bank names its
+devices X0 to X311 and its inner nets as instance_net (xo300_x), so the
+bench's probes of the output inverters and the pair no longer resolved. It
+now sets node x by its extracted name, reads each output at the fixture's load
+inverter, and checks the reference current that the bias block feeds into the
+bank in place of the tail current.
+
 Benches and simulation
 ----------------------
 
@@ -97,8 +201,8 @@ falls back to 10 us of transient, which leaves TAP300 (1.9 ms time constant)
 up to 2 mV off and moved the measured trips by up to 5 mV. In the first full
 run 22 to 48 of 90 trip runs gave no value at all. Starting every run from
 VDD at 0 V instead showed the power-up kick above. Every bench now gives the
-bias loop a ``.nodeset``, the options allow 500 DC iterations and 100 source
-steps, and where those still fail the operating point comes from 20 ms of
+bias loop a ``.nodeset``, the options allow 500 DC iterations, and where
+those still fail the operating point comes from 20 ms of
 transient with the sources ramped over 1 ms (``optran 1 1 1 10u 20m 1m``), so
 the taps settle before the run starts.
 
@@ -125,16 +229,65 @@ at the slow corner ``optran`` ramped it from 0 V instead, so the ramp ended at
 2.0 V. The cell is now its open-circuit voltage, a ramped source, behind its
 1 kOhm, as in the trip benches. At the pin this is the same 1 kOhm source.
 
-**The noise bench cannot hold the latch at the slow corner.** At ss, 3.0 V,
-0 °C the operating point converges only through the transient fallback, which
-ramps every source together. The latch then ends wherever the taps' ramp left
-it, and the 4.25 V comparator ends low with the cell 5 mV above its threshold.
-In the high state the 3.00 V and 4.40 V comparators give an input-referred
-noise of 3.1 and 4.6 V rms, which means the .noise gain there is near zero and
-the figure is meaningless. The row stays open at that corner. At tt and fast the
-noise is 0.37 and 0.33 mV.
+**The noise bench could not hold the latch at the slow corner.** At ss, 3.0 V,
+0 °C Newton did not converge from the bench's nodesets, because node x of each
+output stage, where two mirrored currents of a few nA meet, had none. At
+4.25 V gmin stepping then settled in the low state. At 3.00 V and 4.40 V every
+method failed, and after the transient fallback ``.noise`` solved its own
+operating point with every source at 0 V, so the 3.1 and 4.6 V rms came from a
+gain near zero. The bench now sets x to the rail of the intended state, and
+the operating point converges directly at every corner. After each analysis
+it reads the three outputs, the bias loop current and the two-unit tail back
+from the devices, with the gain from the cell to the latch at 1 Hz (1.1 to
+1.6, refused below 0.5), and it prints ``noise_mv`` only when every threshold
+passes. The noise is 0.40 mV at the slow corner.
+
+**The noise bench could not hold the latch 1 mV inside its trips.** The
+specification asks for the noise at the trip point. A DC sweep of the cell from
+outside each window found the trips to 0.1 mV, but just past a trip ngspice
+restarted from the guesses of the state that had just vanished. Newton and
+gmin stepping then failed and the sweep stopped, in 3 of 6 sweeps at the slow
+corner and 1 of 6 at the fast corner. A ramp of 5 mV/ms tripped 3.35 mV past
+the static trip at tt, too far for a point 1 mV inside. Even from the swept
+solution, ``.noise`` settled in the other latch state in 4 of 18 cases. The
+held state's gain from the cell to OUTA-OUTB at 1 Hz was 13.7 to 15.7 there,
+while a wrong state gave 0.38 to 1.18, so a gain floor of 0.5 does not tell the
+states apart and the outputs must be read back as well. Where the state held,
+the noise was 0.19 to 0.39 mV rms. The bench keeps its point 5 mV above each
+threshold, inside the window, where the state holds at every corner, and the
+measurement at the trip point stays open.
+
+**A faster trip ramp moved every trip outwards.** At tt a 6 mV/ms ramp moved
+the slow-mode trips 1.7 to 2.1 mV and the fast-mode trips 0.5 to 0.7 mV away
+from their thresholds against 2 mV/ms, while the centres stayed within 0.04 mV.
+Each trip lags the pin by the rate times about 0.6 ms in slow mode and 0.18 ms
+in fast mode. At 2.5 mV/ms the slow-mode trips still moved 0.32 mV. The
+slow-mode bench stays at 2 mV/ms and the fast-mode bench ramps at 3.5 mV/ms
+(0.27 mV at most). Both start their slow ramps 20 mV before the threshold, as a
+trip lies about half the hysteresis beyond it, which saves 19 % and 50 % of a
+run. A 1 uF cell behind 1 kOhm, moved by a current source, gave the same trips
+as the ramped source within 0.13 mV at tt.
 
 **The trip bench lost output edges at the fast corner.** It found the slow
 ramps from the pin voltage, and the ladder's load step when an output switched
 cut the ramp in two right at the edge. The slow stretches now come from the
 cell's open-circuit voltage.
+
+**The function bench lost a run at the sf_cold crossing.** In the park 5 mV
+above the lower trip of the 4.25 V comparator, with the pin starting at
+4.297 V, Newton, gmin stepping and source stepping all failed (sf, 3.0 V,
+0 °C, schematic). The transient fallback then diverged to NaN on every node
+and ngspice stopped with "timestep too small", so function_typical, function
+and speed_toggle_kick had no value at that crossing. The circuit is not at fault. With source stepping left out, the
+same run converges and ABOVE_4V25 stays high, as it must. With other optran
+step sizes after a failed source stepping it converges instead with every tap
+0.21 to 0.25 % low for the whole run, as if a leak of about 1e-12 S remained on
+every node, and the latch then falls. Source stepping failed in all 99 of the
+crossing runs that tried it and never found an operating point. With
+``srcsteps=0`` in the [spice] options, the whole function bench ran clean at
+sf_cold on the schematic (SPEED kick 0.7743 mV) and gave unchanged figures at
+tt, slow and fast, and again on the extracted bank at sf_cold (SPEED kick
+1.034 mV). On the extracted bank at tt, though, the transient fallback then
+failed at its initial time point with "timestep too small" at node vdd in 3 of
+22 function runs, so source stepping is on again (itl6=100) and the sf_cold
+case is listed in ``signoff/pending``.

@@ -84,7 +84,7 @@ def kick_after(table, instant, span, tags=OUTPUTS, before=20e-6):
     return largest
 
 
-def check_ramp(table, turn, misses):
+def ramp_edges(table, turn, misses):
     """One edge each way per output, in thermometer order, on a ramp up then down."""
     rises, falls = {}, {}
     for tag in OUTPUTS:
@@ -102,6 +102,12 @@ def check_ramp(table, turn, misses):
         misses.append("rising edges out of thermometer order")
     if len(falls) == 3 and not falls["440"] < falls["425"] < falls["300"]:
         misses.append("falling edges out of thermometer order")
+    return rises, falls
+
+
+def check_ramp(table, turn, misses):
+    """Thermometer edges on the ramp, and the largest input kick after any of them."""
+    rises, falls = ramp_edges(table, turn, misses)
     kicks = [kick_after(table, t, 200e-6, [tag]) for tag, t in list(rises.items()) + list(falls.items())]
     return max(kicks, default=0.0)
 
@@ -168,35 +174,51 @@ def slow_segments(time, vbat, fastest=10.0, slowest=0.5):
     return found
 
 
-def trips(table, notes):
-    """Pin voltages where each output rises and falls on the slow ramps through its threshold.
+def slow_crossings(table):
+    """(output, direction, start, stop) of each slow ramp of the pin through an output's threshold.
 
     The ramps are found on the cell's open-circuit voltage, which has no steps where the
     ladder's load or an output edge moves the pin.
     """
     time, vbat = table["time"], table["v(vbat)"]
-    found = {}
+    found = []
     for start, stop, direction in slow_segments(time, table["v(cell)"]):
         low = measure.value_at(time, vbat, start)
         high = measure.value_at(time, vbat, stop)
         for tag, target in TARGETS.items():
-            if not min(low, high) < target < max(low, high):
-                continue
-            matching = [t for t, d in edges_between(table, tag, start, stop) if d == direction]
-            key = (tag, direction)
-            if not matching:
-                raise measure.MeasureError(
-                    f"a{tag} has no {'rising' if direction > 0 else 'falling'} edge on its slow ramp")
-            if len(matching) > 1:
-                notes.append(f"a{tag} made {len(matching)} edges on one slow ramp; the first is taken")
-            if key in found:
-                raise measure.MeasureError(f"two slow ramps the same way through {target} V")
-            found[key] = measure.value_at(time, vbat, matching[0])
+            if min(low, high) < target < max(low, high):
+                found.append((tag, direction, start, stop))
+    return found
+
+
+def trips(table, notes):
+    """Pin voltages where each output first rises and falls on the slow ramps through its threshold."""
+    time, vbat = table["time"], table["v(vbat)"]
+    found = {}
+    for tag, direction, start, stop in slow_crossings(table):
+        matching = [t for t, d in edges_between(table, tag, start, stop) if d == direction]
+        key = (tag, direction)
+        if not matching:
+            raise measure.MeasureError(
+                f"a{tag} has no {'rising' if direction > 0 else 'falling'} edge on its slow ramp")
+        if len(matching) > 1:
+            notes.append(f"a{tag} made {len(matching)} edges on one slow ramp; the first is taken")
+        if key in found:
+            raise measure.MeasureError(f"two slow ramps the same way through {TARGETS[tag]} V")
+        found[key] = measure.value_at(time, vbat, matching[0])
     for tag in OUTPUTS:
         for direction in (1, -1):
             if (tag, direction) not in found:
                 raise measure.MeasureError(f"no slow ramp through {TARGETS[tag]} V in both directions")
     return found
+
+
+def crossing_edges(table):
+    """Most edges, either way, that one output makes on one slow ramp through its threshold."""
+    counts = [len(edges_between(table, tag, start, stop)) for tag, _, start, stop in slow_crossings(table)]
+    if not counts:
+        raise measure.MeasureError("no slow ramp through a threshold")
+    return max(counts)
 
 
 def trip(folder):
@@ -211,16 +233,22 @@ def trip(folder):
         rising, falling = found[(tag, 1)], found[(tag, -1)]
         print(f"centre_{tag} = {0.5 * (rising + falling):.6f}")
         print(f"hysteresis_{tag} = {1e3 * (rising - falling):.4f}")
+    print(f"edges_per_crossing = {crossing_edges(table)}")
 
 
-def step_delays(table, tag):
-    """Delays from the pin crossing the window centre to the output's edge, rising and falling."""
+def pin_steps(table, tag):
+    """(time, direction) of the pin's steps through the window centre, which go up then down."""
     centre = TARGETS[tag]
     pin = measure.edges(table["time"], table["v(vbat)"], centre - 0.05, centre + 0.05)
     if [d for _, d in pin] != [1, -1]:
         raise measure.MeasureError(f"the pin does not step up then down through {centre} V")
+    return pin
+
+
+def step_delays(table, tag):
+    """Delays from the pin crossing the window centre to the output's edge, rising and falling."""
     delays = []
-    for instant, direction in pin:
+    for instant, direction in pin_steps(table, tag):
         later = [t for t, d in edges_between(table, tag, instant, table["time"][-1]) if d == direction]
         if not later:
             raise measure.MeasureError(f"a{tag} does not follow the pin's step at {instant:.6g} s")
@@ -228,28 +256,44 @@ def step_delays(table, tag):
     return delays
 
 
+def step_edges(table, tag):
+    """Edges of the output, either way, from each of the pin's steps to the next step or the end."""
+    bounds = [instant for instant, _ in pin_steps(table, tag)] + [table["time"][-1]]
+    return [len(edges_between(table, tag, start, stop)) for start, stop in zip(bounds, bounds[1:])]
+
+
+STEP_RUNS = ((0, "slow", "slow mode"), (1, "fast", "fast mode"), (2, "fast", "fast mode 5 us after SPEED rises"))
+
+
 def step(folder):
-    for mode, name in ((0, "slow"), (1, "fast")):
-        worst = 0.0
+    worst = {"slow": 0.0, "fast": 0.0}
+    most = 0
+    for mode, figure, name in STEP_RUNS:
         for tag in OUTPUTS:
-            delays = step_delays(load(folder, f"step_{mode}_{tag}.txt"), tag)
-            print(f"note: {name} mode, a{tag}: {1e6 * delays[0]:.3f} us rising, {1e6 * delays[1]:.3f} us falling")
-            worst = max(worst, *delays)
-        print(f"delay_{name}_us = {1e6 * worst:.4f}")
+            table = load(folder, f"step_{mode}_{tag}.txt")
+            delays = step_delays(table, tag)
+            most = max(most, *step_edges(table, tag))
+            print(f"note: {name}, a{tag}: {1e6 * delays[0]:.3f} us rising, {1e6 * delays[1]:.3f} us falling")
+            worst[figure] = max(worst[figure], *delays)
+    for figure, delay in worst.items():
+        print(f"delay_{figure}_us = {1e6 * delay:.4f}")
+    print(f"edges_per_step = {most}")
 
 
 STARTUP_CASES = {
     "ramp_fast": "v(sup)",
+    "fast_mode": "v(sup)",
     "ramp_slow": "v(sup)",
     "enable": "v(ensrc)",
     "vref": "v(refsrc)",
 }
-STARTUP_OUTPUTS = {"300": 1, "425": 1, "440": 0}
+STARTUP_PINS = ("290", "410", "432", "455")
+STARTUP_SETTLE = 1e-3
+STARTUP_SETTLE_PIN = "455"
 
 
-def startup_time(table, trigger, misses, name):
-    """Time from the trigger until the reference current is within 10 % and every output is right."""
-    time = table["time"]
+def startup_start(table, trigger, name):
+    """VDD crossing 3.0 V (or its final value, if lower), or EN or VREF crossing half its final value."""
     source = table[trigger]
     if trigger == "v(sup)":
         level = min(3.0, float(source[-1]))
@@ -258,10 +302,35 @@ def startup_time(table, trigger, misses, name):
     reached = np.nonzero(source >= level - 1e-6)[0]
     if len(reached) == 0 or source[0] >= level - 1e-6:
         raise measure.MeasureError(f"the {name} case has no rising {trigger}")
-    start = time[reached[0]]
+    return float(table["time"][reached[0]])
+
+
+def startup_levels(table, tag):
+    """Edges of an output against the supply of the moment, taken as at least 1 V.
+
+    A band from the instantaneous supply catches an output that rides up with a
+    slow ramp, and the 1 V floor keeps the foot of the ramp from counting.
+    """
+    supply = np.maximum(table["v(vdd)"], 1.0)
+    return measure.edges(table["time"], table[output(tag)] / supply, 0.4, 0.6)
+
+
+def reference_started(table):
+    """The beta multiplier runs at the end of the run (about 56 mV across its resistor)."""
+    return bool(table["v(xdut.xbias.nres)"][-1] >= 5e-3)
+
+
+def startup_time(table, trigger, misses, name):
+    """Time from the trigger until the reference current is within 10 % and every output is right.
+
+    Each output must stay low until it is valid and then go straight to its
+    final level. A wrong level or a second edge is a miss and gives the run's length.
+    """
+    time = table["time"]
+    start = startup_start(table, trigger, name)
     longest = time[-1] - start
     reference = table["v(xdut.xbias.nres)"]
-    if reference[-1] < 5e-3:
+    if not reference_started(table):
         misses.append(f"{name}: the reference did not start; the time given is the run's length")
         return longest
     try:
@@ -269,32 +338,82 @@ def startup_time(table, trigger, misses, name):
     except measure.MeasureError:
         misses.append(f"{name}: the reference does not settle; the time given is the run's length")
         return longest
+    pin = float(table["v(vbat)"][-1])
     low, high = logic_band(table)
-    for tag, state in STARTUP_OUTPUTS.items():
-        if measure.final_level(table[output(tag)], low, high) != state:
-            misses.append(f"{name}: a{tag} ends wrong; the time given is the run's length")
-            return longest
-        found = measure.edges(time, table[output(tag)], low, high)
-        if found and found[-1][0] > start:
+    wrong = False
+    for tag in OUTPUTS:
+        state = 1 if pin > TARGETS[tag] else 0
+        found = startup_levels(table, tag)
+        if [direction for _, direction in found] != ([1] if state else []):
+            listed = ", ".join(f"{'up' if d > 0 else 'down'} at {1e6 * t:.1f} us" for t, d in found)
+            misses.append(f"{name}: a{tag} should go {'straight high' if state else 'nowhere'}, edges {listed or 'none'}")
+            wrong = True
+        elif measure.final_level(table[output(tag)], low, high) != state:
+            misses.append(f"{name}: a{tag} ends between the logic levels")
+            wrong = True
+        elif found:
             ready = max(ready, found[-1][0])
+    if wrong:
+        return longest
     return ready - start
+
+
+def startup_settle(table, tag, start):
+    """Time after start until the comparator's input, referred to the pin, stays within 1 mV.
+
+    The gates draw no DC current, so the tap's final value is its value at the
+    start of the run, with the supply still at 0 V. The bench runs long enough
+    for this only at the highest cell voltage, where the pairs hold the most
+    channel charge.
+    """
+    time = table["time"]
+    error = (table[tap(tag)] - table[tap(tag)][0]) / RATIOS[tag]
+    outside = np.nonzero((time >= start) & (np.abs(error) > STARTUP_SETTLE))[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise measure.MeasureError(f"{tap(tag)} is still {1e3 * error[-1]:.2f} mV off at the pin at the run's end")
+    return float(time[outside[-1] + 1] - start) if len(outside) else 0.0
 
 
 def startup(folder):
     misses = []
     worst = 0.0
+    settle = {}
+    started = 1
     for name, trigger in STARTUP_CASES.items():
-        columns = ["time", "v(vdd)", trigger, "v(xdut.xbias.nres)"] + [output(tag) for tag in OUTPUTS]
-        table = measure.load_wrdata(Path(folder) / f"startup_{name}.txt", columns)
-        elapsed = startup_time(table, trigger, misses, name)
-        print(f"note: {name}: {1e6 * elapsed:.2f} us")
-        worst = max(worst, elapsed)
+        for pin in STARTUP_PINS:
+            case = f"{name}_{pin}"
+            columns = ["time", "v(vdd)", "v(vbat)", trigger, "v(xdut.xbias.nres)"] + [output(tag) for tag in OUTPUTS]
+            if name == "enable":
+                columns += [tap(tag) for tag in OUTPUTS]
+            table = measure.load_wrdata(Path(folder) / f"startup_{case}.txt", columns)
+            elapsed = startup_time(table, trigger, misses, case)
+            started = started if reference_started(table) else 0
+            print(f"note: {case}: {1e6 * elapsed:.2f} us")
+            worst = max(worst, elapsed)
+            if name == "enable" and pin == STARTUP_SETTLE_PIN:
+                start = startup_start(table, trigger, case)
+                settle = {tag: startup_settle(table, tag, start) for tag in OUTPUTS}
     for miss in misses:
         print(f"miss: {miss}")
     print(f"time_us = {1e6 * worst:.4f}")
+    print(f"reference_started = {started}")
+    for tag in OUTPUTS:
+        print(f"settle_{tag}_us = {1e6 * settle[tag]:.1f}")
 
 
-BENCHES = {"function": function, "trip": trip, "step": step, "startup": startup}
+def bank_function(folder):
+    misses = []
+    for mode in ("slow", "fast"):
+        table = load(folder, f"bank_ramp_{mode}.txt")
+        before = len(misses)
+        ramp_edges(table, RAMP_TURN, misses)
+        misses[before:] = [f"{mode} mode: {miss}" for miss in misses[before:]]
+    for miss in misses:
+        print(f"miss: {miss}")
+    print(f"clean = {0 if misses else 1}")
+
+
+BENCHES = {"function": function, "bank_function": bank_function, "trip": trip, "step": step, "startup": startup}
 
 
 def main(argv):

@@ -33,8 +33,40 @@ pin, so the ladder stays connected when the monitor is off.
 | bias | `cells/bias.sp` | Weak-inversion beta multiplier, I = UT ln(8)/R = 20 nA, with start-up, EN power-down, three 20 nA outputs and VCAS (1.6 V). |
 | comparator | `cells/comparator.sp` | NMOS pair 80/4 um with cascodes, diode loads of 6 units and cross-coupled loads of 7 units (alpha = 7/6). |
 | output_stage | `cells/output_stage.sp` | Mirrors of the diode loads into one rail-to-rail node, an inverter, and the EN pull-down. |
-| bank | `cells/bank.sp` | Three comparators with output stages and tail mirrors (2 units in slow mode, 25 in fast mode). |
+| bank | `cells/bank.sp` | Three comparators with output stages and tail mirrors (2 units in slow mode, 25 in fast mode, where SPEED grounds the sources of the 23 extra units). |
 | monitor | `cells/monitor.sp` | The top level, with estimated wire loads. |
+
+## Layout
+
+The bank is drawn by `layout/bank.py`, a klayout.db script that places the
+kit's SG13_dev transistor PCells one at a time (`make layout` writes
+`build/layout/bank.gds`). Every bench of the monitor simulates the bank as
+Magic extracts it from that GDS, with its capacitance, while the ladder and the
+bias block stay schematics with their estimated wire loads. The three channels
+are stacked, each as an NMOS region in a p-tap ring under a PMOS region in an
+n-tap ring, and all of it sits in thick oxide.
+
+| Group | Drawn as | Matching |
+|---|---|---|
+| Input pair | 8 fingers of 20/4 um in two rows | ABBA over BAAB, common centroid, a dummy at each row end |
+| Cascodes | 4 fingers of 10/2 um in two rows | AB over BA, a dummy at each row end |
+| Load units and output mirrors | 30 units of 1/10 um in 5 rows of 6 | 2D common centroid (diode, cross-coupled and mirror units of both sides centred to within 0.07 of a unit pitch), a dummy at each row end |
+| Tail mirror | 26 units of 1/8 um and one inner dummy in 3 rows of 9 | Reference unit in the centre with the two slow-mode units above and below it, a dummy at each row end |
+| Output stage NMOS, SPEED switch | 1/4 um mirror, short switches | Mirror pair between dummies, the 4 um SPEED switch between dummies |
+
+Each device reaches horizontal Metal2 tracks above its row through Metal1
+stubs, and the tracks of a net join on a vertical Metal3 spine at the right.
+VDD, VSS, SPEED, EN, ENB and VCAS run on spines through every channel. Each
+NMOS row sits on its own substrate-tie rail, so every NMOS is within a few um
+of a tie. The ports are labelled on Metal3. The bank is 118 by 365 um
+(43,136 um2, the bank.area_um2 figure of `signoff run signoff/bank.toml`).
+
+![The drawn bank, channel 300 at the bottom](doc/figures/bank_layout.png)
+
+`signoff/bank.toml` judges the drawn bank alone: the kit's KLayout DRC deck,
+LVS by Magic and netgen, and the `bank_function` bench, in which the extracted
+bank and the bias block switch cleanly on ramps at each tap, fed through the
+ladder's Thevenin impedance.
 
 ## Pins
 
@@ -94,8 +126,10 @@ ngspice decks of the whole monitor, and `foycell_window/post.py` turns what
 they write into figures. Two commands cover the usual work:
 
 ```
+make layout   # the bank's GDS
 make sim      # every bench once at the typical corner, without mismatch
-make check    # unit tests, the open items, then the whole sign-off
+make check    # unit tests, the open items, the layout, then the whole sign-off
+make crossings  # the shorter benches at eight corner crossings, outside CI
 ```
 
 `make check` is what CI runs. It needs the following on the machine:
@@ -105,13 +139,19 @@ make check    # unit tests, the open items, then the whole sign-off
   line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
   that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
+- KLayout with the kit's PCell library (SG13_dev), and Magic and netgen, which
+  `signoff` uses to extract and match the drawn bank.
 - Python 3 with numpy and pytest (`.ci/run` installs them).
 
 ## Open items
 
 `signoff/pending` lists every figure not met yet and every part of the
-specification not built yet: the Python model and its two rows, the bank's
-layout, the planted layout and model faults, the datasheet and the fourth
-threshold. The design notes (`doc/design_notes.rst`) keep each design failure
-met so far, and the design review (`doc/design_review.rst`) keeps the faults
-found in the plan with the runs that cover them.
+specification not built yet. Today that is the start-up row (outputs go to the
+wrong level for up to a few hundred microseconds after power-up, EN or a late
+VREF), the noise measured 1 mV inside each trip rather than 5 mV above each
+threshold, the function bench's operating point at the sf, 3.0 V, 0 °C
+crossing, the Python model and its two rows, the model fault, the datasheet
+and the fourth threshold. The corner crossings are in `doc/crossings.rst`. The
+design notes (`doc/design_notes.rst`) keep each design failure met so far, and
+the design review (`doc/design_review.rst`) keeps the faults found in the plan
+and in later reviews with the runs that cover them.
