@@ -13,7 +13,7 @@ CROSSING_JOBS ?= 4
 # every bench once at the typical corner, without mismatch (make -j sim runs them side by side)
 sim: $(addprefix sim-,$(BENCHES))
 
-sim-%:
+sim-%: layout
 	$(SIGNOFF) sim signoff/monitor.toml $* --corner tt --samples 0
 
 test:
@@ -34,7 +34,7 @@ signoff:
 check: test pending layout signoff
 
 # the shorter benches at every crossing of benches/crossings.toml, outside CI
-crossings:
+crossings: layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/signoff/crossings.$$bench || status=1; \

@@ -265,21 +265,16 @@ def run_length(table):
     return table["time"][-1] - (10e-6 + 3.0 / 3.3 * 1e-6)
 
 
-def test_startup_false_high_is_a_miss_with_the_run_length():
+@pytest.mark.parametrize("tag, rises, falls", [
+    ("440", [12e-6], [100e-6]),             # a false high on an output that must stay low
+    ("300", [15e-6, 200e-6], [100e-6]),     # a second edge on an output that must go high
+])
+def test_startup_wrong_level_or_second_edge_is_a_miss_with_the_run_length(tag, rises, falls):
     table = startup_table(20e-6, 10e-6, 15e-6)
-    table["v(a440)"] = logic(table["time"], [12e-6], [100e-6])
+    table[f"v(a{tag})"] = logic(table["time"], rises, falls)
     misses = []
     elapsed = post.startup_time(table, "v(sup)", misses, "test")
-    assert len(misses) == 1 and "a440" in misses[0]
-    assert elapsed == pytest.approx(run_length(table), abs=0.1e-6)
-
-
-def test_startup_second_edge_on_a_high_output_is_a_miss():
-    table = startup_table(20e-6, 10e-6, 15e-6)
-    table["v(a300)"] = logic(table["time"], [15e-6, 200e-6], [100e-6])
-    misses = []
-    elapsed = post.startup_time(table, "v(sup)", misses, "test")
-    assert len(misses) == 1 and "a300" in misses[0]
+    assert len(misses) == 1 and f"a{tag}" in misses[0]
     assert elapsed == pytest.approx(run_length(table), abs=0.1e-6)
 
 
