@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. A second review of the plan added the SPEED
-kick case at the end of the table. Each finding below names the run that
-covers it and how that run stands on the current schematic. The figures are
-from ``signoff run signoff/monitor.toml`` on the schematic at the tt, slow and
-fast corners, as CI runs it, and the README lists every row.
+kick case, and a read of the first cut's netlists and runs added the cases
+after it, with the layout's. Each finding names the run that covers it and how
+that run stands. The figures of the first twelve rows are from ``signoff run
+signoff/monitor.toml`` on the schematic (commit 5bd4ffd). The rows after them
+are from the same command with the extracted bank, as ``.ci/run`` ran it on
+commit 1a66082, and the README lists every row of that run.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +110,7 @@ fast corners, as CI runs it, and the README lists every row.
        it was taken out (see the design notes).
      - ``startup`` with the cell at 2.90, 4.10, 4.32 and 4.55 V after both
        supply ramps, EN, a late VREF and a fast-mode ramp, where a wrong
-       level or a second edge is a miss. Open (STATUS_STARTUP).
+       level or a second edge is a miss. Open, with misses at every corner.
    * - SPEED rising connects the 23 fast-mode gates at 0 V to the reference
        node and starves every tail for over 10 us, and SPEED falling turns
        both gate switches on at once.
@@ -117,7 +119,7 @@ fast corners, as CI runs it, and the README lists every row.
        grounds their sources. The step bench adds a step 5 us after SPEED
        rises.
      - ``speed_toggle_kick`` and ``delay_fast`` at every corner on the
-       extracted bank. STATUS_SPEED
+       extracted bank. Met, 1.263 mV at worst (fast corner), and ``function`` clean at every corner.
    * - The noise bench linearised a circuit with no current at the slow
        corner and printed volts.
      - serious
@@ -125,13 +127,13 @@ fast corners, as CI runs it, and the README lists every row.
        the outputs, the bias current and the gain back after each analysis.
        Holding the latch 1 mV inside its trip, as asked, failed and is listed
        as open.
-     - ``noise`` at every corner. STATUS_NOISE
+     - ``noise`` at every corner. Met, 0.408 mV at worst (slow corner).
    * - Chatter on a slow ramp or after a step was only a note.
      - serious
      - The trip benches print the most edges on one slow crossing and the
        step bench the most edges after one step.
      - Own rows ``edges_per_crossing_slow`` and ``_fast`` (every corner and
-       sample) and ``edges_per_step``. STATUS_EDGES
+       sample) and ``edges_per_step``. Met, one edge on every crossing and step.
    * - Instances with m= share one mismatch draw (fast-mode units, xwide,
        TAP300 MIM units).
      - minor
@@ -153,4 +155,4 @@ fast corners, as CI runs it, and the README lists every row.
        than the references (1.669 mV against 1.36 mV at the fast corner).
      - serious
      - Each input track runs between VCAS and one pair drain.
-     - ``speed_toggle_kick`` on the extracted bank. STATUS_SPEED
+     - ``speed_toggle_kick`` on the extracted bank. Met, 1.263 mV at worst (fast corner), and ``function`` clean at every corner.

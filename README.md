@@ -81,42 +81,55 @@ ladder's Thevenin impedance.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by
-`signoff run signoff/monitor.toml` as `.ci/run` ran it on a clean clone of commit
-5bd4ffd. It covers the tt, slow (ss, 3.0 V, 0 °C, wcs) and fast (ff, 3.6 V,
-70 °C, bcs) corners, and the centre rows add 30 fixed-seed mismatch samples at
-each corner, taken as the mean ± 3 sigma. The noise figures at tt and fast are
-what the noise bench printed in that run, and the noise row is still open at
-the slow corner. The verdict of that run is SIGNOFF OPEN.
+Every figure below comes from `signoff run signoff/monitor.toml` as `.ci/run`
+ran it on a clean clone of commit 1a66082. The bank is the extracted layout
+(capacitance only), and the ladder and the bias block are schematics with
+their estimated wire loads. The run covers the tt, slow (ss, 3.0 V, 0 °C, wcs)
+and fast (ff, 3.6 V, 70 °C, bcs) corners, and the centre and edge rows add 30
+fixed-seed mismatch samples at each corner, the centres taken as the mean
+± 3 sigma. The noise is a .noise estimate with each latch held 5 mV above its
+threshold. The whole .ci/run took 77 minutes on 8 cores, well over the 30 minutes that
+CI aims at, mostly in the 186 trip runs. The verdicts
+were SIGNOFF PASS for the bank and SIGNOFF OPEN for the monitor, whose
+start-up row is missed at every corner and whose model rows wait for the
+model, all listed in `signoff/pending`. Both planted monitor faults and the
+layout fault were caught. The drawn bank alone (`signoff/bank.toml`) has no DRC
+error, matches its schematic, and switches cleanly in `bank_function` at every
+corner.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Clean thermometer transitions, typical (function_typical) | 1 | 1 | tt | met |
-| Clean thermometer transitions (function) | 1 | 1 | every corner | met |
-| Window centre 3.00 V, slow / fast mode | 3.000 ± 0.035 V | 2.9931 / 2.9929 V | fast, 3 sigma | met |
-| Window centre 4.25 V, slow / fast mode | 4.250 ± 0.035 V | 4.2357 / 4.2365 V | slow, 3 sigma | met |
-| Window centre 4.40 V, slow / fast mode | 4.400 ± 0.035 V | 4.3839 / 4.3849 V | slow, 3 sigma | met |
-| Hysteresis 3.00 V, slow / fast mode | 15 to 60 mV | 26.3 / 25.0 mV | slow | met |
-| Hysteresis 4.25 V, slow / fast mode | 15 to 60 mV | 42.3 / 44.0 mV | fast | met |
-| Hysteresis 4.40 V, slow / fast mode | 15 to 60 mV | 43.7 / 45.5 mV | fast | met |
-| Noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | 2 mV rms | 0.37 mV (tt), 0.33 mV (fast) | slow not measured | open |
-| Delay, ±100 mV step, fast mode | 20 us (stretch 10 us) | 2.71 us | slow | met |
-| Delay, ±100 mV step, slow mode | 100 us | 23.5 us | slow | met |
-| Supply current, slow mode, 3.3 V, 27 °C | 1 uA | 0.360 uA | fast | met |
-| Supply current, fast mode, 3.3 V, 27 °C | 12 uA | 2.80 uA | fast | met |
-| Battery-pin current, 4.4 V, 70 °C | 100 nA | 87.0 nA | fast | met |
-| Start-up to a running reference and valid outputs | 500 us | 368 us | slow | met |
-| Peak loop gain of the bias loop | -3 dB | -9.62 dB | fast | met |
-| Input move after a SPEED change (project row) | 1.36 mV | 1.33 mV | fast | met |
-| Transitions per crossing, one-hour ramp (model) | 1 |  |  | model not built |
-| Model centres against the transistors | 5 mV |  |  | model not built |
-
-Typical values at tt from the same run: window centres within 0.1 mV of their
-targets, hysteresis 27.6, 38.5 and 39.9 mV in slow mode (trip_slow), and
-0.27 uA from VDD in slow mode and 2.1 uA in fast mode (supply). The battery
-bench gave 65 nA into the pin at 4.4 V and 70 °C at tt in
-`signoff sim signoff/monitor.toml battery --corner tt`, which the sign-off run
-does not make, since that row holds at the fast corner only.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status (signoff's words; the bank is extracted) |
+|---|---|---|---|---|---|---|---|
+| One clean thermometer transition per threshold, ramp up and down, both modes (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| One clean thermometer transition per threshold, ramp up and down, both modes | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.99 | V | slow, 3sigma of 30 samples | 2.99 | 3.0068 | met on the schematic |
+| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2625 | V | fast, 3sigma of 30 samples | 4.2379 | 4.2625 | met on the schematic |
+| Window centre, 4.40 V threshold, slow mode | at least 4.365, at most 4.435 | 4.3861 | V | slow, 3sigma of 30 samples | 4.3861 | 4.4119 | met on the schematic |
+| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9905 | V | slow, 3sigma of 30 samples | 2.9905 | 3.0068 | met on the schematic |
+| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.2626 | V | fast, 3sigma of 30 samples | 4.2379 | 4.2626 | met on the schematic |
+| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.3875 | V | slow, 3sigma of 30 samples | 4.3875 | 4.4113 | met on the schematic |
+| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 28.195 | mV | slow | 28.195 | 31.067 | met on the schematic |
+| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 43.371 | mV | fast | 38.673 | 43.371 | met on the schematic |
+| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 44.833 | mV | fast | 39.921 | 44.833 | met on the schematic |
+| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 26.024 | mV | slow | 26.024 | 31.637 | met on the schematic |
+| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 44.648 | mV | fast | 36.46 | 44.648 | met on the schematic |
+| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 46.194 | mV | fast | 37.728 | 46.194 | met on the schematic |
+| Battery-referred rms noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | at most 2 | 0.408 | mV | slow | 0.3392 | 0.408 | met on the schematic |
+| Battery-referred rms noise, stretch | at most 1 | 0.408 | mV | slow | 0.3392 | 0.408 | met on the schematic (stretch) |
+| Delay, +-100 mV battery step, fast mode | at most 20 | 9.1718 | us | slow | 4.8557 | 9.1718 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode | at most 100 | 90.032 | us | slow | 41.054 | 90.032 | met on the schematic |
+| Delay, fast mode, stretch | at most 10 | 9.1718 | us | slow | 4.8557 | 9.1718 | met on the schematic (stretch) |
+| Supply current, slow mode, 3.3 V, 27 C | at most 1 | 0.36029 | uA | fast temp=27 vdd=3.3 | 0.21302 | 0.36029 | met on the schematic |
+| Supply current, fast mode, 3.3 V, 27 C | at most 12 | 2.7839 | uA | fast temp=27 vdd=3.3 | 1.6465 | 2.7839 | met on the schematic |
+| Battery-pin current at 4.4 V, 70 C, fast resistor corner | at most 100 | 87.019 | nA | fast temp=70 | 87.019 | 87.019 | met on the schematic |
+| Supply or enable rising to a running reference and valid outputs | at most 500 | 806.41 | us | fast | 749.95 | 806.41 | missed on the schematic |
+| Peak loop gain of the self-biased reference loop | at most -3 | -9.6153 | dB | fast | -9.663 | -9.6153 | met on the schematic |
+| Output transitions per threshold crossing, one-hour 5 mV/min ramp with noise (model) | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Model trip centres against the transistors | at most 5 |  | mV |  |  |  | not measured |
+| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 1.263 | mV | fast | 0.5541 | 1.263 | met on the schematic |
+| Most edges of one output on one slow crossing of its threshold, slow mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| Most edges of one output on one slow crossing of its threshold, fast mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| Most edges of one output after one +-100 mV pin step, both modes and 5 us after SPEED rises | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Bias reference running at the end of every start-up case | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 ## Using it
 
