@@ -237,10 +237,11 @@ method failed, and after the transient fallback ``.noise`` solved its own
 operating point with every source at 0 V, so the 3.1 and 4.6 V rms came from a
 gain near zero. The bench now sets x to the rail of the intended state, and
 the operating point converges directly at every corner. After each analysis
-it reads the three outputs, the bias loop current and the two-unit tail back
-from the devices, with the gain from the cell to the latch at 1 Hz (1.1 to
+it reads the three outputs (at the load inverters), the bias loop current and
+the reference fed into the bank back from the devices, with the gain from the cell to the latch at 1 Hz (1.1 to
 1.6, refused below 0.5), and it prints ``noise_mv`` only when every threshold
-passes. The noise is 0.40 mV at the slow corner.
+passes. CI gave 0.408 mV at the slow corner on the extracted bank (commit
+1a66082).
 
 **The noise bench could not hold the latch 1 mV inside its trips.** The
 specification asks for the noise at the trip point. A DC sweep of the cell from
