@@ -28,7 +28,10 @@ vcell cell 0 pwl(0 2.85 0.5m 2.85 {t1} {3.00-near} {t2} {3.00+far} {t3} {3.00+ne
 + {t9} {4.40-near} {t10} {4.40+far} {t11} {4.40+near} {t12} {4.40-far})
 rcell cell vbat 1k
 
-.tran 1u {t12 + 0.05m} 0 5u
+* Steps up to 50 us, with the truncation-error limit tightened from 7 to 1 so that a
+* latch flip is never entered with a long step (ngspice then stops with timestep too small).
+.options trtol=1
+.tran 50u {t12 + 0.05m} 0 50u
 
 .include $ROOT/benches/fixture.inc
 

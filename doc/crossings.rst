@@ -173,6 +173,11 @@ benches were not run on this circuit at any crossing. Those gaps are listed in
      - 100
      - 100 / 20
 
+The noise column is from the older bench, with each latch 5 mV above its
+threshold. The bench that measures 1 mV inside each trip, in both latch
+states, ran again at all twelve crossings on the drawn bank and gave 0.3156
+(fast_cold) to 0.4139 mV (slow_hot), every state held.
+
 No figure misses its limit. The slow-mode delay at slow_high (ss, 3.6 V,
 0 °C) comes within 2.5 us of its 100 us limit, closer than at the slow corner
 itself (90.0 us), because the wiring of the drawn bank slows every latch (see

@@ -213,6 +213,20 @@ single device behind it. A maximum step of 5 us with abstol 1e-14 A and chgtol
 1e-17 C, which suit the circuit's nanoamp currents anyway, passed every
 repeat we tried.
 
+**A longer step needs a tighter truncation-error limit.** At 5 us the trip
+runs took most of CI. A maximum step of 50 us moved every trip by less than
+0.02 mV at tt, slow and fast, but 5 of 60 sampled trip runs at the slow corner
+stopped with "timestep too small" at node vdd, each inside a latch flip that
+ngspice had entered with a step of several microseconds. A 1 nF decoupling
+capacitor on the bench supply, abstol 1e-12 A and trtol 3 each moved the
+failures to other samples (7 of 26 runs, and 7 of about 40). With trtol 1 instead of 7,
+ngspice shortens the step as soon as a latch starts to move, and all 62 runs
+of both trip benches at the slow corner with 30 samples ran, with centres and
+hysteresis within 0.02 mV of the 5 us runs. A trip run at tt now takes 58 s
+against about 170 s. The function bench with 20 and 50 us steps and the
+default trtol stopped the same way at the slow corner, and with trtol 1 it ran
+slower than before, so it keeps its short steps.
+
 **The function bench's ramp trips were several mV wide of the true trips.**
 At 100 mV/ms the latch lags by tens of microseconds, so a position 5 mV
 inside a ramp trip could lie past the real one. The bench now finds each fast
@@ -254,9 +268,28 @@ solution, ``.noise`` settled in the other latch state in 4 of 18 cases. The
 held state's gain from the cell to OUTA-OUTB at 1 Hz was 13.7 to 15.7 there,
 while a wrong state gave 0.38 to 1.18, so a gain floor of 0.5 does not tell the
 states apart and the outputs must be read back as well. Where the state held,
-the noise was 0.19 to 0.39 mV rms. The bench keeps its point 5 mV above each
-threshold, inside the window, where the state holds at every corner, and the
-measurement at the trip point stays open.
+the noise was 0.19 to 0.39 mV rms.
+
+The bench is now a Python command bench (``foycell_window/noise.py``) that runs
+ngspice itself. Each sweep runs alone, from 40 mV on one side of its threshold,
+outside the window, to 40 mV on the other, in 0.1 mV steps and with the
+transient fallback off. Where the restart past the trip fails (2, 3 and 1 of
+the 6 sweeps at tt, slow and fast), we let the sweep end there and take the
+last point as the end of the state, once OUTB-OUTA shows the fold (its last
+step at least twice its step 1 mV before, 11 to 130 times in our runs). A
+second sweep from the same start stops 1 mV inside the trip, and ``wrnodev``
+writes every node of that solution. The ``.noise`` deck gets all of them (209
+nodes) as a ``.nodeset`` and runs Newton alone, with gmin and source stepping
+and the transient fallback off. After the analysis the bench reads the pair and
+diode load currents and OUTB-OUTA of all three channels, found in the netlist
+by their connections, and compares them with the held sweep. They agreed to
+within 0.1 mV and 0.1 % in every case, and the gain from the pin to OUTA-OUTB
+was 13 to 15 at 1 Hz and never fell below 3 up to 10 kHz. Given the other
+state's nodes, Newton held that state instead, at a gain of 1.19, so the
+read-back and not the gain floor is what tells the states apart. The noise 1 mV
+inside the trips was 0.19 to 0.40 mV rms, worst at the 4.40 V threshold in the
+low state at the slow corner (0.396 mV), a little under the 0.408 mV of the old
+point 5 mV above each threshold. Each corner takes about a minute.
 
 **A faster trip ramp moved every trip outwards.** At tt a 6 mV/ms ramp moved
 the slow-mode trips 1.7 to 2.1 mV and the fast-mode trips 0.5 to 0.7 mV away

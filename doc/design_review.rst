@@ -123,11 +123,13 @@ commit 1a66082, and the README lists every row of that run.
    * - The noise bench linearised a circuit with no current at the slow
        corner and printed volts.
      - serious
-     - Node x of each output stage gets its own nodeset, and the bench reads
-       the outputs, the bias current and the gain back after each analysis.
-       Holding the latch 1 mV inside its trip, as asked, failed and is listed
-       as open.
-     - ``noise`` at every corner. Met, 0.408 mV at worst (slow corner).
+     - Each state is reached by a DC sweep from outside its window and held
+       by a ``.nodeset`` of every node of the swept solution, with Newton
+       alone. The bench reads the pair and load currents, OUTB-OUTA, the
+       outputs, the bias current and the gain back after each analysis.
+     - ``noise`` at every corner on the extracted bank, 1 mV inside each trip
+       in both states. Met, 0.396 mV at worst (slow corner), in ``signoff
+       sim`` ahead of the next full run.
    * - Chatter on a slow ramp or after a step was only a note.
      - serious
      - The trip benches print the most edges on one slow crossing and the

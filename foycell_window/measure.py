@@ -12,8 +12,11 @@ class MeasureError(Exception):
     pass
 
 
-def load_wrdata(path, columns=None):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def load_wrdata(path, columns=None, rising=True):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first column must rise, unless rising is false (a falling DC sweep).
+    """
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -35,7 +38,7 @@ def load_wrdata(path, columns=None):
     for name in columns or []:
         if name.lower() not in table:
             raise MeasureError(f"{path} has no column {name}")
-    if len(table[names[0]]) < 2 or np.any(np.diff(table[names[0]]) < 0):
+    if len(table[names[0]]) < 2 or rising and np.any(np.diff(table[names[0]]) < 0):
         raise MeasureError(f"{path} has no rising time axis")
     return table
 

@@ -88,9 +88,12 @@ their estimated wire loads. The run covers the tt, slow (ss, 3.0 V, 0 °C, wcs)
 and fast (ff, 3.6 V, 70 °C, bcs) corners, and the centre and edge rows add 30
 fixed-seed mismatch samples at each corner, the centres taken as the mean
 ± 3 sigma. The noise is a .noise estimate with each latch held 5 mV above its
-threshold. The whole .ci/run took 77 minutes on 8 cores, well over the 30 minutes that
-CI aims at, mostly in the 186 trip runs. The verdicts
-were SIGNOFF PASS for the bank and SIGNOFF OPEN for the monitor, whose
+threshold. The noise bench now measures 1 mV inside each trip in both latch
+states instead (0.396 mV at worst, slow corner, in its own run), and its two
+rows below are from the older bench until the next full run. The whole
+.ci/run took 77 minutes on 8 cores, well over the 30 minutes that CI aims at,
+mostly in the 186 trip runs. The verdicts were SIGNOFF PASS for the bank and
+SIGNOFF OPEN for the monitor, whose
 start-up row is missed at every corner and whose model rows wait for the
 model, all listed in `signoff/pending`. Both planted monitor faults and the
 layout fault were caught. The drawn bank alone (`signoff/bank.toml`) has no DRC
@@ -161,8 +164,7 @@ make crossings  # the shorter benches at eight corner crossings, outside CI
 `signoff/pending` lists every figure not met yet and every part of the
 specification not built yet. Today that is the start-up row (outputs go to the
 wrong level for up to a few hundred microseconds after power-up, EN or a late
-VREF), the noise measured 1 mV inside each trip rather than 5 mV above each
-threshold, the function bench's operating point at the sf, 3.0 V, 0 °C
+VREF), the function bench's operating point at the sf, 3.0 V, 0 °C
 crossing, the Python model and its two rows, the model fault, the datasheet
 and the fourth threshold. The corner crossings are in `doc/crossings.rst`. The
 design notes (`doc/design_notes.rst`) keep each design failure met so far, and
