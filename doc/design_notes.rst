@@ -88,6 +88,21 @@ step, and with it the transient operating point of function, step and trip
 runs (the function bench at tt, 2 of 30 trip_fast samples at the slow corner).
 That repair was taken out again.
 
+A second repair worked on the cause. Each pair puts about the same charge on
+both of its inputs (about 80 mV at TAP440 and at REF440), but the REF filters
+lost it in 38 us while the sub-taps share theirs through the 9 units between
+them and lose it in about 100 us. The two REF filters were replaced by a
+unit-for-unit copy of the sub-tap network returned to VREF (374 rhigh units,
+23 % of the ladder), the bias loop started only with EN high and VREF present,
+REF425 and REF440 were tied to VREF until the loop carried current, and the
+bank's EN came from a 5 nA copy charging 0.6 pF. The start-up bench then had
+no miss at tt, slow or fast (231.8, 364.1 and 122.9 us on the extracted bank),
+with stability, supply, step and trip_fast unchanged at tt. The function bench,
+though, lost its transient operating point in one park run at every corner
+(gmin and source stepping failed and optran stopped with "timestep too small"),
+and we did not find where optran stops. This second repair is not in the
+design either, and the start-up row stays open.
+
 **The comparator inputs stay displaced for milliseconds after EN.** The channel
 charge lifts TAP300 by up to 54 mV at the pin, and the sub-taps carry the same
 error, because they divide from TAP300. It decays with TAP300's own time
