@@ -7,15 +7,15 @@ vspeed spsrc 0 {vdd*spd}
 rspeed spsrc speed 1k
 
 * cell: its open-circuit voltage behind 1 kOhm, at 100 mV/ms between the thresholds and at the
-* bench's slow rate through each, up from 20 mV below the threshold to 45 mV above it and down
-* from 20 mV above to 45 mV below. A trip lies about half the hysteresis beyond its threshold, so
-* the near side can be short.
+* bench's slow rate through each, up from 12 mV below the threshold to 45 mV above it and down
+* from 12 mV above to 45 mV below. A trip lies about half the hysteresis (13 mV or more) beyond
+* its threshold, plus the comparator's offset, so the near side can be short.
 * At tt each trip moves outwards by the rate times a lag of about 0.6 ms in slow mode and 0.18 ms
 * in fast mode. The slow rate is therefore 2 mV/ms in slow mode and 3.5 mV/ms in fast mode, which
 * keeps every trip within 0.3 mV of its value at 2 mV/ms.
 * A 1 uF cell behind 1 kOhm, fed by a current source, gave the same trips within 0.2 mV at tt. The
 * source stays because ngspice's transient operating-point fallback cannot keep a capacitor's charge.
-.param near=0.02 far=0.045 fast=100
+.param near=0.012 far=0.045 fast=100
 .param span={(near+far)/slow} turn={(far-near)/fast}
 .param t1={0.5m + (3.00-near-2.85)/fast}
 .param t2={t1 + span} t3={t2 + turn} t4={t3 + span}
@@ -30,7 +30,8 @@ rcell cell vbat 1k
 
 * Steps up to 50 us, with the truncation-error limit tightened from 7 to 1 so that a
 * latch flip is never entered with a long step (ngspice then stops with timestep too small).
-.options trtol=1
+* KLU solves these transients about 10 % faster with the same trips (within 3 uV at tt).
+.options trtol=1 klu
 .tran 50u {t12 + 0.05m} 0 50u
 
 .include $ROOT/benches/fixture.inc

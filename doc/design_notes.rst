@@ -103,6 +103,35 @@ though, lost its transient operating point in one park run at every corner
 and we did not find where optran stops. This second repair is not in the
 design either, and the start-up row stays open.
 
+A third repair kept the copy of the sub-tap network returned to VREF and the
+loop start qualified by VREF, and released the bank's output stages through
+their EN and ENB from a quarter copy of the reference current (5 nA) charging
+0.6 pF, with 0.1 pF holding the release inverters' outputs on a fast supply
+ramp. REF425 and REF440 were tied to VREF through minimum switches gated by
+the bias block's node dead. A run of the start-up bench at tt (schematic
+ladder and bias, extracted bank) met every case but one, each within 209 us:
+with VREF arriving last and the cell at 4.32 V, ABOVE_4V40 went high from 428
+to 577 us. The loop starts as VREF arrives, and the pairs' charge then lifted
+TAP440 by 39 mV while the tie still held REF440 on VREF, so the latch set high
+during the hold and kept that state past the release at about 400 us, when
+TAP440 was still 7 mV below REF440 and returning with the tap's own time
+constant. Without the ties, a late VREF reached REF425 and REF440 only through
+their 100 us networks and both the 4.10 and 4.32 V cases missed. The function
+bench at tt, run on the first form of this repair (the timer also held empty
+while dead was high, which delayed the release to about 450 us, and no 0.1 pF
+on the release inverters), lost its operating point in the fast-mode fine-trip run of the
+4.25 V comparator: Newton with gmin stepping now fails for the copy network
+(nodes at VREF behind 30 MOhm) and for the qualified kick; in a single
+operating point with the pin at 4.20 V in fast mode, starting guesses for the
+new nodes cured each alone but not the two together, and in the bench the
+transient fallback then stopped with "timestep too small". This third repair
+is not in the design. Three recorded attempts have now failed, so the start-up
+row stays in the pending list until the whole specification is built. What
+the next design needs, from these runs: a comparator that does not store a
+decision while its outputs are held (a latch reset or a forced state until
+release), and starting guesses or a circuit whose new high-impedance nodes
+Newton can find.
+
 **The comparator inputs stay displaced for milliseconds after EN.** The channel
 charge lifts TAP300 by up to 54 mV at the pin, and the sub-taps carry the same
 error, because they divide from TAP300. It decays with TAP300's own time
@@ -241,6 +270,15 @@ hysteresis within 0.02 mV of the 5 us runs. A trip run at tt now takes 58 s
 against about 170 s. The function bench with 20 and 50 us steps and the
 default trtol stopped the same way at the slow corner, and with trtol 1 it ran
 slower than before, so it keeps its short steps.
+
+**The trip benches still made CI 32 minutes long.** Each slow ramp started
+20 mV on the near side of its threshold, where no trip lies: the lowest rising
+trip seen over the corners and samples sits about 7 mV above its threshold (a
+centre 6 mV low and half of a 26 mV hysteresis). The near side is now 12 mV,
+which shortens every slow ramp from 65 to 57 mV, and KLU solves the trip
+transients. The trip_slow run at tt took 33.5 s against 37.3 s, with every
+centre and hysteresis within 3 uV, and the 31 trip_slow runs at the slow
+corner with 30 samples all ran, with the same centres and spread as before.
 
 **The function bench's ramp trips were several mV wide of the true trips.**
 At 100 mV/ms the latch lags by tens of microseconds, so a position 5 mV

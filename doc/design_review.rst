@@ -105,9 +105,13 @@ commit 1a66082, and the README lists every row of that run.
        taps when the tails start (ABOVE_4V40 high from 96 to 360 us after a
        1 us ramp with the cell at 4.30 V, slow corner).
      - serious
-     - None yet. A qualified enable from the bias block met tt and slow but
-       not fast, and its release edge stopped transient operating points, so
-       it was taken out (see the design notes).
+     - None yet. Three repairs failed (see the design notes): a qualified
+       enable from the bias block met tt and slow but not fast and stopped
+       transient operating points; a copy of the sub-tap network on the REF
+       side with a timed bank enable met tt, slow and fast but lost the
+       function bench's operating point; the same with REF ties and a softer
+       release missed the late-VREF case at 4.32 V at tt and lost the
+       function bench's operating point again.
      - ``startup`` with the cell at 2.90, 4.10, 4.32 and 4.55 V after both
        supply ramps, EN, a late VREF and a fast-mode ramp, where a wrong
        level or a second edge is a miss. Open, with misses at every corner.
