@@ -77,12 +77,13 @@ every crossing, as in CI, so those figures follow process and passives only.
 Results
 -------
 
-The figures below are what ``make crossings`` printed on the drawn bank, in
-one run on the final circuit. The battery, stability, supply and noise benches
-ran at all twelve crossings. The step bench ran at eight of them before the
-run was stopped to leave the machine to CI, and the startup and trip_slow
-benches were not run on this circuit at any crossing. Those gaps are listed in
-``signoff/pending``. Every step run counted exactly one output edge per step.
+The figures below are what ``make crossings`` printed on the drawn bank, on
+the final circuit. The battery, stability, supply and noise benches ran at all
+twelve crossings in one run. The step bench ran at eight of them in that run
+and at the other four (fast_cold_low, sf_hot, fs_cold, fs_hot) in a second
+one, and the startup and trip_slow benches ran at all twelve in a third, with
+the trip ramps' near side at 12 mV and KLU. Every step run that gave figures
+counted exactly one output edge per step.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +136,7 @@ benches were not run on this circuit at any crossing. Those gaps are listed in
      - -9.560
      - 0.3603 / 2.784
      - 87.02
-     - not run
+     - 52.01 / 5.679
    * - fast_wcs
      - 0.4169
      - -9.770
@@ -153,19 +154,19 @@ benches were not run on this circuit at any crossing. Those gaps are listed in
      - -9.597
      - 0.2680 / 2.070
      - 65.27
-     - not run
+     - 51.34 / 5.845
    * - fs_cold
      - 0.3687
      - -9.628
      - 0.2678 / 2.071
      - 65.27
-     - not run
+     - none (see below)
    * - fs_hot
      - 0.3850
      - -9.604
      - 0.2678 / 2.071
      - 65.27
-     - not run
+     - 54.91 / 6.173
    * - Limit
      - 2
      - -3
@@ -178,11 +179,121 @@ threshold. The bench that measures 1 mV inside each trip, in both latch
 states, ran again at all twelve crossings on the drawn bank and gave 0.3156
 (fast_cold) to 0.4139 mV (slow_hot), every state held.
 
-No figure misses its limit. The slow-mode delay at slow_high (ss, 3.6 V,
+At fs_cold the step bench gave no figure: the second of its nine runs (the
+4.25 V comparator in slow mode) found its operating point only through the
+transient fallback, and the transient's own initial solution then settled in
+the reference's zero-current state (nres at 15 uV against 51 mV), in which the
+outputs sat at 0, 0 and VDD with the pin at 4.15 V. An operating point alone
+from the same deck found the running state. The start-up circuit acts on a
+supply ramp or on EN, and at 0 °C the leakage that would lift node dead did not
+restart the loop within the 1.6 ms run. This case is listed in
+``signoff/pending``.
+
+Of the other figures, none misses its limit. The slow-mode delay at slow_high (ss, 3.6 V,
 0 °C) comes within 2.5 us of its 100 us limit, closer than at the slow corner
 itself (90.0 us), because the wiring of the drawn bank slows every latch (see
 the design notes). The fast-mode delay there, 9.83 us, still meets the 10 us
 stretch row.
+
+Start-up and trip points
+------------------------
+
+``startup`` and ``trip_slow`` at every crossing, on the drawn bank without
+mismatch. The start-up row (at most 500 us) is missed at every crossing, as at
+the three corners of CI, and stays on the pending list; the reference started
+in every case. The settle columns are how long after EN each comparator's
+input stays more than 1 mV (at the pin) off its final value, figures with no
+limit. Centres are within 0.1 mV of their thresholds at every crossing (2.9999,
+4.2500 and 4.4000 to 4.4001 V), and every slow crossing made one edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 20 14 14 14
+
+   * - Crossing
+     - Start-up (us)
+     - Settle 300 / 425 / 440 (us)
+     - Hysteresis 300 (mV)
+     - Hysteresis 425 (mV)
+     - Hysteresis 440 (mV)
+   * - slow_hot
+     - 749.95
+     - 9588.9 / 9592.9 / 9592.9
+     - 33.067
+     - 45.85
+     - 47.38
+   * - slow_high
+     - 806.44
+     - 11232 / 11234 / 11234
+     - 28.081
+     - 38.505
+     - 39.746
+   * - slow_hot_high
+     - 806.48
+     - 9587.9 / 9589.9 / 9589.9
+     - 32.933
+     - 45.658
+     - 47.18
+   * - slow_bcs
+     - 749.95
+     - 5864.6 / 5866.6 / 5866.6
+     - 27.059
+     - 37.349
+     - 38.563
+   * - fast_cold
+     - 806.37
+     - 6030.4 / 6034.4 / 6034.4
+     - 26.078
+     - 36.099
+     - 37.284
+   * - fast_low
+     - 749.95
+     - 5140.5 / 5142.5 / 5142.5
+     - 31.206
+     - 43.566
+     - 45.036
+   * - fast_cold_low
+     - 749.95
+     - 6032.7 / 6036.7 / 6036.7
+     - 26.211
+     - 36.289
+     - 37.482
+   * - fast_wcs
+     - 806.47
+     - 9798.5 / 9802.5 / 9802.5
+     - 31.835
+     - 44.291
+     - 45.76
+   * - sf_cold
+     - 749.95
+     - 8471.9 / 8475.9 / 8475.9
+     - 27.211
+     - 37.493
+     - 38.722
+   * - sf_hot
+     - 749.95
+     - 7240.6 / 7242.6 / 7242.6
+     - 32.132
+     - 44.716
+     - 46.222
+   * - fs_cold
+     - 749.95
+     - 8582.6 / 8586.6 / 8586.6
+     - 27.201
+     - 37.481
+     - 38.693
+   * - fs_hot
+     - 749.95
+     - 7328.1 / 7330.1 / 7330.1
+     - 32.125
+     - 44.686
+     - 46.175
+   * - Limit
+     - 500
+     - none
+     - 15 to 60
+     - 15 to 60
+     - 15 to 60
 
 An earlier run on the schematic bank, before the SPEED repair and the layout,
 also ran the function, trip and startup benches at the first eight crossings.
