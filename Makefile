@@ -8,7 +8,7 @@ CROSSINGS := slow_hot,fast_cold,fast_low,slow_high,slow_bcs,fast_wcs,sf_cold,fs_
 CROSSING_BENCHES := battery stability supply noise step startup trip_slow
 CROSSING_JOBS ?= 4
 
-.PHONY: sim test pending layout signoff check crossings
+.PHONY: sim test pending layout signoff check crossings plots
 
 # every bench once at the typical corner, without mismatch (make -j sim runs them side by side)
 sim: $(addprefix sim-,$(BENCHES))
@@ -40,3 +40,15 @@ crossings: layout
 	    --out build/signoff/crossings.$$bench || status=1; \
 	done; exit $$status
 
+
+# the datasheet's typical curves: their runs at tt, outside CI, then the PNGs in doc/plots
+PLOTS := build/plots
+plots: layout
+	$(SIGNOFF) sim signoff/monitor.toml trip_slow --corner tt --samples 0 --at temp=0,27,70 --out $(PLOTS)/trip_slow_temp
+	$(SIGNOFF) sim signoff/monitor.toml trip_fast --corner tt --samples 0 --at temp=0,27,70 --out $(PLOTS)/trip_fast_temp
+	$(SIGNOFF) sim signoff/monitor.toml trip_slow --corner tt --samples 30 --out $(PLOTS)/trip_slow_mc
+	$(SIGNOFF) sim signoff/monitor.toml trip_fast --corner tt --samples 30 --out $(PLOTS)/trip_fast_mc
+	$(SIGNOFF) sim signoff/monitor.toml supply --corner tt --samples 0 --at vdd=3.0,3.15,3.3,3.45,3.6 --out $(PLOTS)/supply_vdd
+	$(SIGNOFF) sim signoff/monitor.toml startup --corner tt --samples 0 --out $(PLOTS)/startup
+	$(SIGNOFF) sim signoff/monitor.toml model --corner tt --samples 0 --out $(PLOTS)/model
+	$(PYTHON) -m foycell_window.plots $(PLOTS) doc/plots

@@ -378,3 +378,37 @@ tt, slow and fast, and again on the extracted bank at sf_cold (SPEED kick
 failed at its initial time point with "timestep too small" at node vdd in 3 of
 22 function runs, so source stepping is on again (itl6=100) and the sf_cold
 case is listed in ``signoff/pending``.
+
+Model
+-----
+
+**The step lag does not describe the ramps.** A first model moved each trip
+outwards by the ramp rate times the lag fitted to the delay steps (t0 + tau,
+about 60 to 80 us in slow mode at tt), and took the standing trips from the
+bank's ramps at the trip benches' rates. Near its trip the comparator has its
+highest gain and its slowest small-signal response, and the same bank ramped
+at half the rate moved each trip by 0.6 to 0.75 ms times the rate, ten times
+the step lag. The model bench now ramps the bank at both rates and takes the
+standing trips and a ramp lag of their own from the pair of runs, while the
+steps give t0 and tau for the delay and for the noise that the hour ramp sees.
+
+**Equal load sizes do not remove the hysteresis.** With the cross-coupled loads
+cut to the diode loads' 6 units (alpha = 1), the bank's standing hysteresis at
+the pin fell from 29 to 41 mV to 4 to 5 mV at tt, and with 6 against 7
+(alpha = 6/7) or with every cross-coupled unit wired as a diode it still came
+to 0.9 and 1.5 to 2 mV, measured from ramps at two rates on the extracted bank.
+The lagged input noise at the pin is about 0.08 mV rms, so the hour ramp of
+the model switched once per crossing in every one of these cases. A load slip
+therefore cannot be the model's planted fault. The fault is a slip at the top
+level instead (the ladder's TAP425 and TAP440 ports in the wrong order), which
+each block alone cannot show and which moved the centre error from 0.015 to
+150 mV at tt.
+
+**The noise sweeps needed the monitor's own trips.** The model bench takes its
+noise spectra 1 mV below each rising trip, with the noise bench's sweeps. Those
+sweep 40 mV either side of each threshold and check every latch against the
+thermometer code, so a monitor whose outputs trip at the wrong threshold stopped
+the bench before it printed a centre. The model bench now measures the whole
+monitor's trips first, lays the noise sweeps about them, and checks only the
+bias, the feeds and the gain (at least 1e-3 V/V from the pin to OUTA-OUTB) of
+the state that .noise linearises.

@@ -142,10 +142,13 @@ def expected_states(channel, state):
     return {other: int(index < order or (index == order and state == "high")) for index, other in enumerate(CHANNELS)}
 
 
-def sweep_limits(channel, state):
-    """Start and stop of the sweep that reaches a state from outside its window and crosses its next trip."""
+def sweep_limits(channel, state, centre=None):
+    """Start and stop of the sweep that reaches a state from outside its window and crosses its next trip.
+
+    The window is taken about the channel's threshold, or about `centre` where given.
+    """
     sign = 1 if state == "high" else -1
-    threshold = THRESHOLDS[channel]
+    threshold = THRESHOLDS[channel] if centre is None else centre
     return round(threshold + sign * SPAN, 6), round(threshold - sign * SPAN, 6)
 
 
@@ -327,19 +330,18 @@ def starting_guess(found):
 
 
 def sweep_deck(header, netlist, root, found, sweeps, held):
-    """One deck with a DC sweep per (channel, state, stop).
+    """One deck with a DC sweep per (channel, state, start, stop).
 
     With held set, each sweep stops at its held point and writes the node voltages
     and the read-back there; otherwise it writes the latches of the whole sweep.
     """
     lines = ["* foycell-window noise: DC sweeps from outside each window", ""]
-    lines += circuit(header, netlist, root, sweep_limits(*sweeps[0][:2])[0])
+    lines += circuit(header, netlist, root, sweeps[0][2])
     lines += [""] + starting_guess(found) + ["", ".control"]
     # Newton, then gmin and source stepping, but no transient, which could settle
     # in either latch state inside the window
     lines += ["optran 1 1 1 0 1m 0", "option itl2=2000", "set wr_singlescale", "set wr_vecnames"]
-    for channel, state, stop in sweeps:
-        start, _ = sweep_limits(channel, state)
+    for channel, state, start, stop in sweeps:
         step = STEP if stop > start else -STEP
         lines.append("")
         lines += [f"alterparam on{other} = {high}" for other, high in expected_states(channel, state).items()]
@@ -370,7 +372,8 @@ def noise_deck(header, netlist, root, found, channel, cell, held_nodes):
     lines += ["optran 1 0 0 0 1m 0", "set wr_singlescale", "set wr_vecnames"]
     lines.append(f"noise v(xdut.xbank.outa{channel}, xdut.xbank.outb{channel}) vcellsrc dec 20 1 100k")
     lines += ["let rms = inoise_total", 'echo "rms = $&rms"', "setplot previous",
-              "let gain = onoise_spectrum/inoise_spectrum", "wrdata gain.txt gain"]
+              "let gain = onoise_spectrum/inoise_spectrum", "wrdata gain.txt gain",
+              "wrdata spectrum.txt inoise_spectrum"]
     lines += read_back(found)
     return "\n".join(lines + [".endc", "", ".end", ""])
 
@@ -398,6 +401,78 @@ def run(deck, folder, name, may_abort=False):
     return done.stdout
 
 
+def held_trips(folder, header, netlist, root, found, cases, steepening=FOLD_STEEPENING, centres=None):
+    """Each case's trip and held point, and the read-back of its held sweep.
+
+    Only one latch state exists outside a window, so each sweep starts there and
+    follows its state to the next trip, which must lie at a fold unless steepening
+    is 0. Windows lie about the thresholds, or about centres {channel: volts} where
+    given, and then the other latches are not checked against the thermometer code.
+    Returns points {case: (trip, held cell, held split)} and held {case: values}.
+    """
+    centres = centres or {}
+    points, starts = {}, {}
+    for channel, state in cases:
+        starts[channel, state], stop = sweep_limits(channel, state, centres.get(channel))
+        sweep = [(channel, state, starts[channel, state], stop)]
+        run(sweep_deck(header, netlist, root, found, sweep, held=False), folder, f"sweep_{channel}_{state}", may_abort=True)
+        table = load_wrdata(folder / f"sweep_{channel}_{state}.txt", rising=False)
+        cell = table["v-sweep"]
+        splits = {other: table[f"v(xdut.xbank.outb{other})"] - table[f"v(xdut.xbank.outa{other})"] for other in CHANNELS}
+        for other, high in expected_states(channel, state).items():
+            if other != channel and not centres and np.any((splits[other] > 0) != bool(high)):
+                raise MeasureError(f"the {other} latch changes state in the sweep of {channel} {state}")
+        last, trip_volts = trip(cell, splits[channel], state == "high", stop, steepening)
+        index = held_index(cell, last, trip_volts)
+        points[channel, state] = (trip_volts, float(cell[index]), float(splits[channel][index]))
+
+    # .noise solves its own operating point, which inside the window can land in
+    # either state. A .nodeset of every node, from the same sweep stopped at the
+    # held point, starts Newton there, and nothing else is allowed to run.
+    sweeps = [(channel, state, starts[channel, state], points[channel, state][1]) for channel, state in cases]
+    held = held_sections(run(sweep_deck(header, netlist, root, found, sweeps, held=True), folder, "held"))
+    for case in cases:
+        ending = held.get(case, {})
+        if abs(ending.get("cell", np.inf) - points[case][1]) > STEP / 10:
+            raise MeasureError(f"the held sweep of {case[0]} {case[1]} does not end at its held point")
+    return points, held
+
+
+def noise_at(folder, header, netlist, root, found, case, points, held, vdd, latched=True, least_gain=LEAST_GAIN):
+    """.noise of one held case: (rms at the pin in V, lowest gain, misses).
+
+    Its spectrum at the pin goes to spectrum_CHANNEL_STATE.txt and its gain to
+    gain_CHANNEL_STATE.txt. With latched false, the latches and outputs need not be
+    in the swept state (a comparator without a latch has none), but the bias, the
+    feeds and the gain (against least_gain) are still checked.
+    """
+    channel, state = case
+    cell = points[case][1]
+    held_nodes = node_voltages((folder / f"held_{channel}_{state}.ic").read_text())
+    split = held_nodes.get(f"xdut.xbank.outb{channel}", np.inf) - held_nodes.get(f"xdut.xbank.outa{channel}", 0)
+    if abs(split - points[case][2]) > 1e-4:
+        raise MeasureError(f"the held sweep of {channel} {state} ends in another state than the first sweep")
+    text = run(noise_deck(header, netlist, root, found, channel, cell, held_nodes), folder, f"noise_{channel}_{state}")
+    noise = values(text)
+    table = load_wrdata(folder / "gain.txt")
+    (folder / "gain.txt").rename(folder / f"gain_{channel}_{state}.txt")
+    (folder / "spectrum.txt").rename(folder / f"spectrum_{channel}_{state}.txt")
+    gain = lowest_gain(table["frequency"], table["gain"])
+
+    states = expected_states(channel, state)
+    misses = state_misses(held[case], noise, states) if latched else []
+    for other, high in states.items():
+        if latched and (noise[f"out_{other}"] > vdd / 2) != bool(high):
+            misses.append(f"the {other} output is {'low' if high else 'high'} in .noise")
+        if noise[f"feed_{other}"] < 0.8 * noise["bias"]:
+            misses.append(f"the bank's {other} reference carries {noise[f'feed_{other}']:.3g} A in .noise")
+    if noise["bias"] < 5e-9:
+        misses.append(f"the bias loop carries {noise['bias']:.3g} A in .noise")
+    if gain < least_gain:
+        misses.append(f"the gain from the pin to OUTA-OUTB falls to {gain:.3g} between 1 Hz and 10 kHz")
+    return noise["rms"], gain, misses
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -408,65 +483,21 @@ def main():
     found = {channel: probes(devices, channel) for channel in CHANNELS}
     cases = [(channel, state) for channel in CHANNELS for state in STATES]
 
-    # Only one latch state exists outside a window, so each sweep starts there and
-    # follows its state to the next trip.
-    points = {}
+    points, held = held_trips(folder, header, netlist, root, found, cases)
     for channel, state in cases:
-        sweep = [(channel, state, sweep_limits(channel, state)[1])]
-        run(sweep_deck(header, netlist, root, found, sweep, held=False), folder, f"sweep_{channel}_{state}", may_abort=True)
-        table = load_wrdata(folder / f"sweep_{channel}_{state}.txt", rising=False)
-        cell = table["v-sweep"]
-        splits = {other: table[f"v(xdut.xbank.outb{other})"] - table[f"v(xdut.xbank.outa{other})"] for other in CHANNELS}
-        for other, high in expected_states(channel, state).items():
-            if other != channel and np.any((splits[other] > 0) != bool(high)):
-                raise MeasureError(f"the {other} latch changes state in the sweep of {channel} {state}")
-        last, trip_volts = trip(cell, splits[channel], state == "high", sweep[0][2])
-        index = held_index(cell, last, trip_volts)
-        points[channel, state] = (trip_volts, float(cell[index]), float(splits[channel][index]))
-        print(f"{'fall' if state == 'high' else 'rise'}_{channel}_v = {trip_volts:.5f}")
+        print(f"{'fall' if state == 'high' else 'rise'}_{channel}_v = {points[channel, state][0]:.5f}")
 
-    # .noise solves its own operating point, which inside the window can land in
-    # either state. A .nodeset of every node, from the same sweep stopped at the
-    # held point, starts Newton there, and nothing else is allowed to run.
-    sweeps = [(channel, state, points[channel, state][1]) for channel, state in cases]
-    held = held_sections(run(sweep_deck(header, netlist, root, found, sweeps, held=True), folder, "held"))
-    for case in cases:
-        ending = held.get(case, {})
-        if abs(ending.get("cell", np.inf) - points[case][1]) > STEP / 10:
-            raise MeasureError(f"the held sweep of {case[0]} {case[1]} does not end at its held point")
-
-    half = 0.5 * float(os.environ["SIGNOFF_VDD"])
     figures, complete = [], True
     for channel, state in cases:
-        cell = points[channel, state][1]
-        held_nodes = node_voltages((folder / f"held_{channel}_{state}.ic").read_text())
-        split = held_nodes.get(f"xdut.xbank.outb{channel}", np.inf) - held_nodes.get(f"xdut.xbank.outa{channel}", 0)
-        if abs(split - points[channel, state][2]) > 1e-4:
-            raise MeasureError(f"the held sweep of {channel} {state} ends in another state than the first sweep")
-        text = run(noise_deck(header, netlist, root, found, channel, cell, held_nodes), folder, f"noise_{channel}_{state}")
-        noise = values(text)
-        table = load_wrdata(folder / "gain.txt")
-        (folder / "gain.txt").rename(folder / f"gain_{channel}_{state}.txt")
-        gain = lowest_gain(table["frequency"], table["gain"])
+        rms, gain, misses = noise_at(folder, header, netlist, root, found, (channel, state), points, held,
+                                     float(os.environ["SIGNOFF_VDD"]))
         print(f"gain_{channel}_{state} = {gain:.4g}")
-
-        states = expected_states(channel, state)
-        misses = state_misses(held[channel, state], noise, states)
-        for other, high in states.items():
-            if (noise[f"out_{other}"] > half) != bool(high):
-                misses.append(f"the {other} output is {'low' if high else 'high'} in .noise")
-            if noise[f"feed_{other}"] < 0.8 * noise["bias"]:
-                misses.append(f"the bank's {other} reference carries {noise[f'feed_{other}']:.3g} A in .noise")
-        if noise["bias"] < 5e-9:
-            misses.append(f"the bias loop carries {noise['bias']:.3g} A in .noise")
-        if gain < LEAST_GAIN:
-            misses.append(f"the gain from the pin to OUTA-OUTB falls to {gain:.3g} between 1 Hz and 10 kHz")
         for miss in misses:
             print(f"miss: at the {channel} {state} trip {miss}")
         if misses:
             complete = False
             continue
-        figure = noise["rms"] * 1e3
+        figure = rms * 1e3
         print(f"noise_{channel}_{state}_mv = {figure:.5g}")
         figures.append(figure)
 
