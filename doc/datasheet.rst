@@ -1,0 +1,216 @@
+foycell-window datasheet
+========================
+
+foycell-window watches the pin of a thin-film lithium micro-battery and tells
+its charger where the cell sits against three thresholds: 3.00 V (cell out of
+range), 4.25 V (constant current to constant voltage) and 4.40 V (stop
+charging). Each output has its own hysteresis, so a cell that creeps across a
+threshold for tens of minutes switches its output exactly once. The IP uses
+sg13_hv devices of IHP SG13G2 only, runs from 3.0 to 3.6 V over 0 to 70 °C, is
+continuous-time and has no logic.
+
+An rhigh ladder of 935 equal units (75 MOhm at 27 °C) divides the pin so that
+each tap equals the 1.2 V reference exactly at its threshold. Three identical
+comparators compare the taps with the reference. Each is a cascoded NMOS pair
+in weak inversion with cross-coupled PMOS loads, and the loads' positive
+feedback (alpha = 7/6) sets the hysteresis. A 20 nA beta multiplier biases the
+bank, and SPEED sets each comparator's tail to 40 nA (slow mode) or 0.5 uA
+(fast mode). No transistor touches the pin, so the ladder stays connected when
+the monitor is off.
+
+::
+
+   VBAT ──┬── ladder: 935 rhigh units, MIM-compensated ──────────────┐
+          │        TAP300          TAP425          TAP440            VSS
+   VREF ──┼──────────┼───── RC ──────┼───── RC ──────┼     (REF425, REF440)
+          │          ▼               ▼               ▼
+          │   ┌── bank: 3 x (comparator + output stage) + tail mirrors ──┐
+   SPEED ─────│  tail 40 nA (slow) or 0.5 uA (fast)                       │──► ABOVE_3V00
+   EN ───┐    │                                                           │──► ABOVE_4V25
+         ▼    └─────────▲───────────────▲───────────────▲─────────────────┘──► ABOVE_4V40
+      bias: 20 nA beta multiplier, start-up, EN power-down ── IB300, IB425, IB440, VCAS
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 58
+
+   * - Pin
+     - Range
+     - Function
+   * - VBAT
+     - 0 to 5.5 V
+     - Cell pin. Only the ladder and its capacitors connect to it.
+   * - VREF
+     - 1.2 V
+     - Reference from the chip's bandgap. It must be valid before EN rises.
+   * - VDD, VSS
+     - 3.0 to 3.6 V
+     - Supply.
+   * - EN
+     - VDD logic
+     - High runs the monitor. Low leaves leakage only and holds every output
+       low.
+   * - SPEED
+     - VDD logic
+     - Low selects slow mode (nanopower tracking), high selects fast mode
+       (brown-out detection). It may change at any time.
+   * - ABOVE_3V00, ABOVE_4V25, ABOVE_4V40
+     - VDD logic
+     - High while VBAT is above that window. Together they form a
+       thermometer code. Each may drive one hv inverter and 20 fF of wire.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - °C
+   * - VREF (valid before EN)
+     -
+     - 1.2
+     -
+     - V
+   * - VREF source impedance (as simulated)
+     -
+     - 10
+     -
+     - kOhm
+   * - Cell pin VBAT
+     - 0
+     -
+     - 5.5
+     - V
+
+Electrical characteristics
+--------------------------
+
+@TABLE@
+
+Typical curves
+--------------
+
+Every curve below is made by ``make plots``, which runs the benches it names
+with ``signoff sim`` at tt (typical MOS and passives, 3.3 V, 27 °C unless the
+curve sweeps it), on the extracted bank with the ladder and the bias block as
+schematics, and then draws the PNGs with ``foycell_window/plots.py``.
+
+.. figure:: plots/trips_temperature.png
+
+   Rising and falling trips and their hysteresis against temperature, both
+   modes (trip_slow and trip_fast at 0, 27 and 70 °C, no mismatch). The
+   hysteresis follows UT and grows by about 20 % from 0 to 70 °C.
+
+.. figure:: plots/centre_spread.png
+
+   Spread of the window centres over 30 fixed-seed mismatch samples at tt,
+   both modes (trip_slow and trip_fast). The lines mark the ±35 mV limit.
+
+.. figure:: plots/supply_vdd.png
+
+   Supply current, ladder excluded, in the worst of the four output states
+   against VDD at 27 °C (supply).
+
+.. figure:: plots/delay_overdrive.png
+
+   Delay against overdrive for steps from 100 mV below each threshold, at the
+   bank with its inputs fed through the taps' Thevenin impedance (points), and
+   the model's fitted lag (lines), from the model bench. The rightmost points
+   are the step bench's ±100 mV step.
+
+.. figure:: plots/startup.png
+
+   Outputs after a 1 us supply ramp with EN tied to it and the cell at 4.32 V,
+   slow mode (startup). ABOVE_4V40 goes high falsely from about 200 to 480 us,
+   which is the open start-up fault described below.
+
+.. figure:: plots/noise_spectrum.png
+
+   Input noise at the pin, 1 mV below each rising trip in slow mode, from
+   .noise of the whole monitor (solid) and the model's thermal plus 1/f fit
+   (dashed), from the model bench.
+
+.. figure:: plots/hour_ramp.png
+
+   The model's record around the rising 4.40 V crossing of the one-hour
+   5 mV/min ramp: the pin, the pin with noise after the comparator's lag, and
+   the output, which switches once. Only the stretch within reach of the trip
+   is stepped, at 5 us.
+
+.. figure:: figures/bank_layout.png
+
+   The drawn comparator bank (``layout/bank.py``, picture by
+   ``layout/plot.py``), channel 300 at the bottom. It is 118 by 365 um.
+
+Application notes
+-----------------
+
+**VREF before EN.** The comparators compare the taps with VREF, and REF425 and
+REF440 follow VREF through RC filters of about 38 us. VREF should be valid
+before EN rises. With VREF arriving 0.2 ms after EN, the outputs were right
+@VREF_LATE@ after VREF at tt (startup), but ABOVE_4V25 and ABOVE_4V40 went
+high falsely on the way, as in the start-up cases below.
+
+**Settling after EN.** When the tails start, the input pairs' channel charge
+lifts the taps, and TAP300, which every sub-tap divides from, returns with its
+own time constant (17.9 MOhm on 108 pF). Each comparator input is within 1 mV
+(at the pin) of its final value @SETTLE@ after EN (startup, cell at 4.55 V,
+figure without a limit). Trips read within the first milliseconds after EN are
+displaced by up to the pin-referred error shown there, so a charger should
+ignore the outputs for about 12 ms after EN, or after power-up with EN tied
+high.
+
+**Start-up fault.** After power-up, EN or a late VREF, an output can go to the
+wrong level for a few hundred microseconds before it settles (node x of the
+output stage starts at 0 V, and the pairs' channel charge kicks the taps). The
+start-up row (valid outputs within 500 us) is missed, and three recorded
+repairs are described in the design notes. Until it is mended, the charger
+must hold off for the settling time above.
+
+**Choosing SPEED.** Slow mode draws @IDD_SLOW@ uA and answers a ±100 mV step
+within @DELAY_SLOW@ us at worst; fast mode draws @IDD_FAST@ uA and answers
+within @DELAY_FAST@ us. SPEED may change at any time: a change moves a parked
+comparator's input by @KICK@ mV at most (function), far inside the hysteresis,
+and no output moves. A step applied 5 us after SPEED rises meets the fast-mode
+delay.
+
+**Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
+with VDD at 0 V the outputs cannot be high. This case was not simulated.
+
+**The pin at 0 V and at 5.5 V.** At 0 V every tap is at 0 V and every output is
+low (function, hot-plug edge from 0 V). At 5.5 V TAP300 reaches 2.2 V, below
+VDD, on the gate of an NMOS pair whose source sits near 1.5 V, and every output
+is high; this case was not simulated, and the highest pin in the benches is
+4.7 V.
+
+**Pin current, enabled and disabled.** Only the ladder draws from the pin: 75
+MOhm at 27 °C, about 59 nA at 4.4 V. It stays connected when EN is low, so the
+pin current is the same enabled and disabled (battery bench, which takes the
+worst of both modes and both EN levels): @IBAT@ nA at 4.4 V, 70 °C and the
+fast resistor corner, against the specification's 100 nA.
+
+Open items
+----------
+
+Every figure not yet met is listed in ``signoff/pending``. At the time of this
+datasheet these are the start-up row, the function bench's operating point at
+the sf_cold crossing and the step bench's at fs_cold (see
+``doc/crossings.rst``), and the fourth threshold at 2.0 V, which is later work.
