@@ -103,7 +103,20 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-@TABLE@
+The figures below come from ``signoff run signoff/monitor.toml`` at the tt, slow
+(ss, 3.0 V, 0 °C, wcs passives) and fast (ff, 3.6 V, 70 °C, bcs passives)
+corners. "Extracted bank" marks a run of the whole monitor with the comparator
+bank as extracted from its layout (capacitance only) and the ladder and the
+bias block as schematics with their estimated wire loads; "model" marks a
+figure of the Python model, whose parameters come from the model bench's own
+block runs at the same corner. Min and max are taken over the three corners,
+and for the window centres over the mean ± 3 sigma of 30 fixed-seed mismatch
+samples at each corner; typ is the tt run without mismatch. The last column
+names the row of ``signoff/monitor.limits.toml`` or the bench and figure.
+Supply current is taken at 3.3 V and 27 °C at every corner, and the pin current
+at 70 °C.
+
+.. include:: characteristics.rst
 
 Typical curves
 --------------
@@ -193,13 +206,12 @@ and no output moves. A step applied 5 us after SPEED rises meets the fast-mode
 delay.
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
-with VDD at 0 V the outputs cannot be high. This case was not simulated.
+with VDD and EN at 0 V and the cell at 4.4 V every output stays at 0 V
+(@VDD_ABSENT@, pins bench). The ladder still draws its pin current.
 
-**The pin at 0 V and at 5.5 V.** At 0 V every tap is at 0 V and every output is
-low (function, hot-plug edge from 0 V). At 5.5 V TAP300 reaches 2.2 V, below
-VDD, on the gate of an NMOS pair whose source sits near 1.5 V, and every output
-is high; this case was not simulated, and the highest pin in the benches is
-4.7 V.
+**The pin at 0 V and at 5.5 V.** With the pin at 0 V every output is low, and
+with the pin at 5.5 V every output is high, at every corner (pins bench). At
+5.5 V TAP300 sits at 2.2 V, under the supply, and the pin draws @IBAT55@ nA.
 
 **Pin current, enabled and disabled.** Only the ladder draws from the pin: 75
 MOhm at 27 °C, about 59 nA at 4.4 V. It stays connected when EN is low, so the

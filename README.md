@@ -139,13 +139,16 @@ corner.
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file,
 and `cells/monitor.sp` connects them. The testbenches in `benches/` are plain
 ngspice decks of the whole monitor, and `foycell_window/post.py` turns what
-they write into figures. Two commands cover the usual work:
+they write into figures. The noise and model benches are Python command
+benches (`foycell_window/noise.py`, `foycell_window/model_bench.py`) that write
+and run their own decks. The usual commands:
 
 ```
-make layout   # the bank's GDS
-make sim      # every bench once at the typical corner, without mismatch
-make check    # unit tests, the open items, the layout, then the whole sign-off
-make crossings  # the shorter benches at eight corner crossings, outside CI
+make layout     # the bank's GDS
+make sim        # every bench once at the typical corner, without mismatch
+make check      # unit tests, the open items, the layout, then the whole sign-off
+make crossings  # the shorter benches at the twelve corner crossings, outside CI
+make plots      # the datasheet's typical curves, outside CI
 ```
 
 `make check` is what CI runs. It needs the following on the machine:
@@ -157,7 +160,21 @@ make crossings  # the shorter benches at eight corner crossings, outside CI
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout with the kit's PCell library (SG13_dev), and Magic and netgen, which
   `signoff` uses to extract and match the drawn bank.
-- Python 3 with numpy and pytest (`.ci/run` installs them).
+- Python 3 with numpy, scipy and pytest (`.ci/run` installs them), and
+  matplotlib for `make plots`.
+
+## Model
+
+`foycell_window/model.py` describes each threshold by its tap ratio, the
+comparator's offset and hysteresis at its input, a ramp lag, a step lag and an
+input noise spectrum (thermal plus 1/f). The model bench fits every parameter
+from its own block runs at each corner (the ladder alone, and the bank with
+the bias block fed through the taps' Thevenin impedance), takes the noise from
+.noise at each trip of the whole monitor, and checks the model's centres
+against a trip run of the whole monitor. The model then runs what no
+transistor bench can: a one-hour creep of the cell at 5 mV/min with noise. The
+datasheet (`doc/datasheet.rst`) gives the characteristics, the typical curves
+and application notes.
 
 ## Open items
 
