@@ -31,6 +31,13 @@ def save(figure, out, name, what):
     plt.close(figure)
 
 
+def labels(axis, x, y, title, legend=7):
+    axis.set_xlabel(x)
+    axis.set_ylabel(y)
+    axis.set_title(title)
+    axis.legend(fontsize=legend)
+
+
 def runs(folder, bench):
     """{run name: run folder} of one bench under a signoff sim output folder."""
     found = {path.name: path for path in sorted((folder / "spec" / bench).iterdir()) if path.is_dir()}
@@ -147,10 +154,7 @@ def startup_sequence(base, out):
     axis.plot(time, table["v(vdd)"], "k", lw=0.8, label="VDD")
     for index, channel in enumerate(CHANNELS):
         axis.plot(time, table[f"v(a{channel})"] + 0.05 * index, color=f"C{index}", label=f"ABOVE_{LABELS[channel][0]}V{LABELS[channel][2:4]}")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("1 us supply ramp at 10 us, EN with it, cell at 4.32 V, slow mode")
-    axis.legend(fontsize=7)
+    labels(axis, "time (us)", "V", "1 us supply ramp at 10 us, EN with it, cell at 4.32 V, slow mode", 7)
     save(figure, out, "startup.png", "startup at tt, schematic ladder and bias, extracted bank")
 
 
@@ -164,10 +168,7 @@ def noise_spectrum(base, out):
         axis.loglog(frequency, 1e9 * table["inoise_spectrum"], color=f"C{index}", label=f"{LABELS[channel]}, .noise")
         fit = np.sqrt(model.noise_density(parameters[f"slow_{channel}"], frequency))
         axis.loglog(frequency, 1e9 * fit, "--", color=f"C{index}", lw=0.8, label=f"{LABELS[channel]}, model")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise at the pin (nV/√Hz)")
-    axis.set_title("slow mode, 1 mV below each rising trip")
-    axis.legend(fontsize=6)
+    labels(axis, "frequency (Hz)", "input noise at the pin (nV/√Hz)", "slow mode, 1 mV below each rising trip", 6)
     save(figure, out, "noise_spectrum.png", "the model bench at tt: .noise of the whole monitor and the fit")
 
 
@@ -181,10 +182,7 @@ def hour_ramp_record(base, out):
     axis.plot(record["time"], 1e3 * (record["seen"] - rising), lw=0.3, color="C0", label="lagged pin less the rising trip")
     axis.plot(record["time"], 1e3 * (record["pin"] - rising), color="k", lw=0.8, label="pin ramp (5 mV/min)")
     axis.plot(record["time"], record["state"], color="C3", lw=1.0, label="output (1 = high)")
-    axis.set_xlabel("time within the stepped stretch (s)")
-    axis.set_ylabel("mV, or output level")
-    axis.set_title("model, 4.40 V threshold, slow mode, tt, rising crossing")
-    axis.legend(fontsize=6)
+    labels(axis, "time within the stepped stretch (s)", "mV, or output level", "model, 4.40 V threshold, slow mode, tt, rising crossing", 6)
     save(figure, out, "hour_ramp.png", "the model at tt (parameters from the model bench), seed 1")
 
 
