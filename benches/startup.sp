@@ -61,7 +61,7 @@ foreach pin 290 410 432 455
   alterparam ter=100n
   reset
   if $pin = 455
-    tran 0.1u 12m 0 2u
+    tran 0.1u 12m 0 5u
   else
     tran 0.1u 0.85m 0 1u
   end

@@ -48,13 +48,13 @@ foreach mode 0 1 2
     alterparam centre = $&centre
     reset
     if $mode = 0
-      tran 0.1u 1.6m 0 0.5u
+      tran 0.1u 1.6m 0 2u
     end
     if $mode = 1
-      tran 0.05u 1.0m 0 0.1u
+      tran 0.05u 1.0m 0 0.5u
     end
     if $mode = 2
-      tran 0.05u 1.2m 0 0.1u
+      tran 0.05u 1.2m 0 0.5u
     end
     wrdata step_{$mode}_{$k}.txt v(vdd) v(vbat) v(a300) v(a425) v(a440)
   end

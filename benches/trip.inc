@@ -7,15 +7,15 @@ vspeed spsrc 0 {vdd*spd}
 rspeed spsrc speed 1k
 
 * cell: its open-circuit voltage behind 1 kOhm, at 100 mV/ms between the thresholds and at the
-* bench's slow rate through each, up from 12 mV below the threshold to 45 mV above it and down
-* from 12 mV above to 45 mV below. A trip lies about half the hysteresis (13 mV or more) beyond
-* its threshold, plus the comparator's offset, so the near side can be short.
+* bench's slow rate through each, up from 6 mV below the threshold to 38 mV above it and down
+* from 6 mV above to 38 mV below. Every trip of the CI runs (three corners, 30 samples each) lay
+* 7.6 to 32.2 mV beyond its threshold.
 * At tt each trip moves outwards by the rate times a lag of about 0.6 ms in slow mode and 0.18 ms
 * in fast mode. The slow rate is therefore 2 mV/ms in slow mode and 3.5 mV/ms in fast mode, which
 * keeps every trip within 0.3 mV of its value at 2 mV/ms.
 * A 1 uF cell behind 1 kOhm, fed by a current source, gave the same trips within 0.2 mV at tt. The
 * source stays because ngspice's transient operating-point fallback cannot keep a capacitor's charge.
-.param near=0.012 far=0.045 fast=100
+.param near=0.006 far=0.038 fast=100
 .param span={(near+far)/slow} turn={(far-near)/fast}
 .param t1={0.5m + (3.00-near-2.85)/fast}
 .param t2={t1 + span} t3={t2 + turn} t4={t3 + span}

@@ -136,8 +136,15 @@ def probes(devices, channel):
 
 # sweeps
 
-def expected_states(channel, state):
-    """Latch states (1 high) of all channels with the cell near one channel's threshold."""
+def expected_states(channel, state, centres=None):
+    """Latch states (1 high) of all channels with the cell near one channel's threshold.
+
+    Without centres the thermometer code gives the others' states; with centres
+    {channel: volts}, each other channel is high where its centre lies lower.
+    """
+    if centres:
+        return {other: int(centres[other] < centres[channel]) if other != channel else int(state == "high")
+                for other in CHANNELS}
     order = CHANNELS.index(channel)
     return {other: int(index < order or (index == order and state == "high")) for index, other in enumerate(CHANNELS)}
 
@@ -329,7 +336,7 @@ def starting_guess(found):
     return lines
 
 
-def sweep_deck(header, netlist, root, found, sweeps, held):
+def sweep_deck(header, netlist, root, found, sweeps, held, centres=None):
     """One deck with a DC sweep per (channel, state, start, stop).
 
     With held set, each sweep stops at its held point and writes the node voltages
@@ -344,7 +351,7 @@ def sweep_deck(header, netlist, root, found, sweeps, held):
     for channel, state, start, stop in sweeps:
         step = STEP if stop > start else -STEP
         lines.append("")
-        lines += [f"alterparam on{other} = {high}" for other, high in expected_states(channel, state).items()]
+        lines += [f"alterparam on{other} = {high}" for other, high in expected_states(channel, state, centres).items()]
         # half a step past the last point, so that rounding neither adds nor drops one
         lines += ["reset", f"dc vcellsrc {start} {stop + step / 2:.7f} {step}"]
         if held:
@@ -407,7 +414,7 @@ def held_trips(folder, header, netlist, root, found, cases, steepening=FOLD_STEE
     Only one latch state exists outside a window, so each sweep starts there and
     follows its state to the next trip, which must lie at a fold unless steepening
     is 0. Windows lie about the thresholds, or about centres {channel: volts} where
-    given, and then the other latches are not checked against the thermometer code.
+    given, which then also set the states that the other latches must hold.
     Returns points {case: (trip, held cell, held split)} and held {case: values}.
     """
     centres = centres or {}
@@ -415,12 +422,13 @@ def held_trips(folder, header, netlist, root, found, cases, steepening=FOLD_STEE
     for channel, state in cases:
         starts[channel, state], stop = sweep_limits(channel, state, centres.get(channel))
         sweep = [(channel, state, starts[channel, state], stop)]
-        run(sweep_deck(header, netlist, root, found, sweep, held=False), folder, f"sweep_{channel}_{state}", may_abort=True)
+        run(sweep_deck(header, netlist, root, found, sweep, held=False, centres=centres), folder, f"sweep_{channel}_{state}",
+            may_abort=True)
         table = load_wrdata(folder / f"sweep_{channel}_{state}.txt", rising=False)
         cell = table["v-sweep"]
         splits = {other: table[f"v(xdut.xbank.outb{other})"] - table[f"v(xdut.xbank.outa{other})"] for other in CHANNELS}
-        for other, high in expected_states(channel, state).items():
-            if other != channel and not centres and np.any((splits[other] > 0) != bool(high)):
+        for other, high in expected_states(channel, state, centres).items():
+            if other != channel and np.any((splits[other] > 0) != bool(high)):
                 raise MeasureError(f"the {other} latch changes state in the sweep of {channel} {state}")
         last, trip_volts = trip(cell, splits[channel], state == "high", stop, steepening)
         index = held_index(cell, last, trip_volts)
@@ -430,7 +438,7 @@ def held_trips(folder, header, netlist, root, found, cases, steepening=FOLD_STEE
     # either state. A .nodeset of every node, from the same sweep stopped at the
     # held point, starts Newton there, and nothing else is allowed to run.
     sweeps = [(channel, state, starts[channel, state], points[channel, state][1]) for channel, state in cases]
-    held = held_sections(run(sweep_deck(header, netlist, root, found, sweeps, held=True), folder, "held"))
+    held = held_sections(run(sweep_deck(header, netlist, root, found, sweeps, held=True, centres=centres), folder, "held"))
     for case in cases:
         ending = held.get(case, {})
         if abs(ending.get("cell", np.inf) - points[case][1]) > STEP / 10:

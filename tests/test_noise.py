@@ -174,3 +174,10 @@ def test_load_wrdata_takes_a_falling_sweep_only_when_asked(tmp_path):
     with pytest.raises(MeasureError):
         measure.load_wrdata(path)
     assert list(measure.load_wrdata(path, rising=False)["v-sweep"]) == [3.04, 3.03, 3.02]
+
+
+def test_expected_states_follow_the_centres_where_given():
+    swapped = {"300": 3.0, "425": 4.4, "440": 4.25}
+    assert noise.expected_states("440", "low", swapped) == {"300": 1, "425": 0, "440": 0}
+    assert noise.expected_states("425", "high", swapped) == {"300": 1, "425": 1, "440": 1}
+    assert noise.expected_states("440", "low") == {"300": 1, "425": 1, "440": 0}
