@@ -27,9 +27,16 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# the whole sign-off of every configuration; only SIGNOFF PASS is signed off
+# the whole sign-off of every configuration, side by side; only SIGNOFF PASS is signed off
 signoff:
-	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  ( $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	    echo $$? > build/$$(basename $$config .toml).signoff.status ) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== $$config"; cat build/$$name.signoff.log; \
+	  test "$$(cat build/$$name.signoff.status)" = 0 || status=1; \
+	done; exit $$status
 
 check: test pending layout signoff
 

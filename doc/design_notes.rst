@@ -280,6 +280,18 @@ transients. The trip_slow run at tt took 33.5 s against 37.3 s, with every
 centre and hysteresis within 3 uV, and the 31 trip_slow runs at the slow
 corner with 30 samples all ran, with the same centres and spread as before.
 
+**With the model bench CI took 40 minutes.** The whole run of commit c71c3a2
+(``.ci/run`` on a clean clone) took 40.5 minutes: the monitor's benches 1845 s
+and its three faults 395 s. The benches used 228 core-minutes, of which the
+trip runs took 137, the function bench 36, the step bench 22, the model bench
+13 and the start-up bench 13. Every trip of that run lay 7.6 to 32.2 mV beyond
+its threshold, so the slow ramps now run from 6 mV before each threshold to
+38 mV past it, which moved no trip by more than 0.03 mV at tt. The step bench
+was held to 0.5 us steps in slow mode and 0.1 us in fast mode, which set
+nearly every one of its 3500 to 12800 points a run; with 2 us and 0.5 us its
+delays moved by less than 0.1 % at tt and a run takes 3 minutes instead of 7. The 12 ms start-up case at 4.55 V now takes
+5 us steps, which moved its settling figures by 1.6 us.
+
 **The function bench's ramp trips were several mV wide of the true trips.**
 At 100 mV/ms the latch lags by tens of microseconds, so a position 5 mV
 inside a ramp trip could lie past the real one. The bench now finds each fast

@@ -37,8 +37,9 @@ MODES = {"slow": 0, "fast": 1}
 # the trip benches' slow rates at the pin, V/s
 RATES = {"slow": 2.0, "fast": 3.5}
 
-# ramps on the bank: from SPAN below each threshold to SPAN above and back, at the pin
-SPAN = 0.035
+# ramps on the bank: from SPAN below each threshold to SPAN above and back, at the pin; no trip
+# of the crossings without mismatch lay more than 24 mV from its threshold
+SPAN = 0.03
 SETTLE = 0.3e-3
 # the half-rate ramp passes each trip from BEFORE ahead of it to AFTER past it, and moves at
 # FAST_RATE elsewhere, all at the pin

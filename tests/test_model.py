@@ -85,7 +85,7 @@ def test_noise_far_above_the_hysteresis_chatters():
 
 def test_the_hour_ramp_repeats_with_its_seed():
     p = dict(KNOWN, hysteresis=0.0, white=(1e-3) ** 2 / 100e3)
-    assert model.transitions(p, 1, seed=7) == model.transitions(p, 1, seed=7)
+    assert model.transitions(p, 1, seed=7, rate=1e-3) == model.transitions(p, 1, seed=7, rate=1e-3)
 
 
 @pytest.mark.parametrize("name", model.PARAMETERS)
