@@ -57,5 +57,6 @@ plots: layout
 	$(SIGNOFF) sim signoff/monitor.toml trip_fast --corner tt --samples 30 --out $(PLOTS)/trip_fast_mc
 	$(SIGNOFF) sim signoff/monitor.toml supply --corner tt --samples 0 --at vdd=3.0,3.15,3.3,3.45,3.6 --out $(PLOTS)/supply_vdd
 	$(SIGNOFF) sim signoff/monitor.toml startup --corner tt --samples 0 --out $(PLOTS)/startup
+	$(SIGNOFF) sim signoff/monitor.toml pins --corner tt,slow,fast --samples 0 --out $(PLOTS)/pins
 	$(SIGNOFF) sim signoff/monitor.toml model --corner tt --samples 0 --out $(PLOTS)/model
 	$(PYTHON) -m foycell_window.plots $(PLOTS) doc/plots

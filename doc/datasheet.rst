@@ -118,13 +118,23 @@ at 70 °C.
 
 .. include:: characteristics.rst
 
+The hysteresis depends on the load ratio alpha (1 % of alpha moves it by
+about 6.5 %), so its spread over mismatch matters as much as its corners.
+Over the 30 mismatch samples at tt it ran from 26.8 to 31.8 mV (3.00 V), 35.3
+to 44.7 mV (4.25 V) and 34.5 to 47.0 mV (4.40 V) in slow mode, and from 26.8
+to 29.4, 37.1 to 41.7 and 37.1 to 43.6 mV in fast mode (the trip_slow and
+trip_fast runs of ``make plots``), with one sigma of 0.8 to 3.2 mV.
+
 Typical curves
 --------------
 
 Every curve below is made by ``make plots``, which runs the benches it names
 with ``signoff sim`` at tt (typical MOS and passives, 3.3 V, 27 °C unless the
 curve sweeps it), on the extracted bank with the ladder and the bias block as
-schematics, and then draws the PNGs with ``foycell_window/plots.py``.
+schematics, and then draws the PNGs with ``foycell_window/plots.py``. The
+PNGs here were made at commit c71c3a2, before the trip ramps were shortened to
+start 6 mV before each threshold and the model's bank ramps were narrowed;
+those changes moved no trip by more than 0.03 mV at tt.
 
 .. figure:: plots/trips_temperature.png
 
@@ -178,15 +188,16 @@ Application notes
 
 **VREF before EN.** The comparators compare the taps with VREF, and REF425 and
 REF440 follow VREF through RC filters of about 38 us. VREF should be valid
-before EN rises. With VREF arriving 0.2 ms after EN, the outputs were right
-@VREF_LATE@ after VREF at tt (startup), but ABOVE_4V25 and ABOVE_4V40 went
-high falsely on the way, as in the start-up cases below.
+before EN rises. Until VREF arrives every comparator compares its tap with
+0 V, so with VREF arriving 0.2 ms after EN the outputs went high with EN, and
+the last wrong output fell 0.39 ms after VREF at tt and 0.54 ms after it at
+the slow corner (startup, cell at 2.90, 4.10 and 4.32 V).
 
 **Settling after EN.** When the tails start, the input pairs' channel charge
 lifts the taps, and TAP300, which every sub-tap divides from, returns with its
 own time constant (17.9 MOhm on 108 pF). Each comparator input is within 1 mV
-(at the pin) of its final value @SETTLE@ after EN (startup, cell at 4.55 V,
-figure without a limit). Trips read within the first milliseconds after EN are
+(at the pin) of its final value 8.0 ms at tt, and between 5.1 and 11.3 ms over the three corners after EN (startup, cell at 4.55 V,
+figures without a limit). Trips read within the first milliseconds after EN are
 displaced by up to the pin-referred error shown there, so a charger should
 ignore the outputs for about 12 ms after EN, or after power-up with EN tied
 high.
@@ -198,31 +209,35 @@ start-up row (valid outputs within 500 us) is missed, and three recorded
 repairs are described in the design notes. Until it is mended, the charger
 must hold off for the settling time above.
 
-**Choosing SPEED.** Slow mode draws @IDD_SLOW@ uA and answers a ±100 mV step
-within @DELAY_SLOW@ us at worst; fast mode draws @IDD_FAST@ uA and answers
-within @DELAY_FAST@ us. SPEED may change at any time: a change moves a parked
-comparator's input by @KICK@ mV at most (function), far inside the hysteresis,
+**Choosing SPEED.** Slow mode draws at most 0.36 uA and answers a ±100 mV step
+within 90 us at worst; fast mode draws at most 2.8 uA and answers
+within 9.2 us. SPEED may change at any time: a change moves a parked
+comparator's input by 1.26 mV at most (function), far inside the hysteresis,
 and no output moves. A step applied 5 us after SPEED rises meets the fast-mode
 delay.
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
 with VDD and EN at 0 V and the cell at 4.4 V every output stays at 0 V
-(@VDD_ABSENT@, pins bench). The ladder still draws its pin current.
+(below 1e-15 mV at tt, slow and fast, pins bench). The ladder still draws its pin current.
 
 **The pin at 0 V and at 5.5 V.** With the pin at 0 V every output is low, and
-with the pin at 5.5 V every output is high, at every corner (pins bench). At
-5.5 V TAP300 sits at 2.2 V, under the supply, and the pin draws @IBAT55@ nA.
+with the pin at 5.5 V every output is high, at tt, slow and fast (pins bench).
+At 5.5 V TAP300 sits at 2.2 V, under the supply, and the pin draws 56 to
+109 nA.
 
 **Pin current, enabled and disabled.** Only the ladder draws from the pin: 75
 MOhm at 27 °C, about 59 nA at 4.4 V. It stays connected when EN is low, so the
 pin current is the same enabled and disabled (battery bench, which takes the
-worst of both modes and both EN levels): @IBAT@ nA at 4.4 V, 70 °C and the
+worst of both modes and both EN levels): 87.0 nA at 4.4 V, 70 °C and the
 fast resistor corner, against the specification's 100 nA.
 
 Open items
 ----------
 
-Every figure not yet met is listed in ``signoff/pending``. At the time of this
+The pins bench has no row, so ``signoff run`` does not run it; its figures
+above come from ``signoff sim signoff/monitor.toml pins --corner tt,slow,fast``
+(the ``make plots`` run). Every figure not yet met is listed in
+``signoff/pending``. At the time of this
 datasheet these are the start-up row, the function bench's operating point at
 the sf_cold crossing and the step bench's at fs_cold (see
 ``doc/crossings.rst``), and the fourth threshold at 2.0 V, which is later work.

@@ -290,7 +290,12 @@ its threshold, so the slow ramps now run from 6 mV before each threshold to
 was held to 0.5 us steps in slow mode and 0.1 us in fast mode, which set
 nearly every one of its 3500 to 12800 points a run; with 2 us and 0.5 us its
 delays moved by less than 0.1 % at tt and a run takes 3 minutes instead of 7. The 12 ms start-up case at 4.55 V now takes
-5 us steps, which moved its settling figures by 1.6 us.
+5 us steps, which moved its settling figures by 1.6 us. The function bench with its
+ramps at 8 us steps, its fine-trip runs at 10 us, its parks at 5 us and its
+edges at 1 us ran clean at the slow and fast corners but lost a transient
+operating point at tt ("timestep too small"), so it keeps its steps. The two
+sign-off configurations now run side by side, because the bank's alone left
+five of the eight cores idle for nearly two minutes.
 
 **The function bench's ramp trips were several mV wide of the true trips.**
 At 100 mV/ms the latch lags by tens of microseconds, so a position 5 mV

@@ -8,7 +8,7 @@ after it, with the layout's. Each finding names the run that covers it and how
 that run stands. The figures of the first twelve rows are from ``signoff run
 signoff/monitor.toml`` on the schematic (commit 5bd4ffd). The rows after them
 are from the same command with the extracted bank, as ``.ci/run`` ran it on
-commit 1a66082, and the README lists every row of that run.
+commit af29e5c, and the README lists every row of that run.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,9 @@ commit 1a66082, and the README lists every row of that run.
      - serious
      - Time is counted from VDD crossing 3.0 V (or reaching its final value
        where that is 3.0 V), EN rising or VREF arriving.
-     - ``startup`` at every corner. Met, 368 us at worst (slow).
+     - ``startup`` at every corner. Met then, 368 us at worst (slow), on the
+       schematic bank; the later start-up bench, which counts every wrong
+       level, misses the row (see below).
    * - The planned noise method read 2 to 8 times low and left the latch
        state to chance.
      - serious
@@ -63,8 +65,9 @@ commit 1a66082, and the README lists every row of that run.
    * - The trip ramp rate was not given, and a fast ramp adds twice rate times
        lag to the hysteresis.
      - minor
-     - 2 mV/ms within 45 mV of each threshold, so every mismatch sample trips
-       on the slow part, with a maximum time step of 5 us.
+     - 2 mV/ms in slow mode and 3.5 mV/ms in fast mode, from 6 mV before each
+       threshold to 38 mV past it, where every trip of the sampled runs lies
+       (7.6 to 32.2 mV past its threshold), with 50 us steps and trtol 1.
      - ``trip_slow`` and ``trip_fast``.
    * - SPEED changing inside a window was never exercised.
      - minor
@@ -74,7 +77,8 @@ commit 1a66082, and the README lists every row of that run.
      - minor
      - VREF must be valid before EN. The start-up bench has a case with VREF
        arriving after EN.
-     - ``startup``. Met, outputs correct 236 us after VREF arrives at tt.
+     - ``startup``. Open: with VREF 0.2 ms after EN the outputs go high with
+       EN and the last wrong output falls 0.39 ms after VREF at tt.
    * - The centre budget was optimistic (rhigh width term, load units near
        IC = 1).
      - minor
@@ -132,8 +136,7 @@ commit 1a66082, and the README lists every row of that run.
        alone. The bench reads the pair and load currents, OUTB-OUTA, the
        outputs, the bias current and the gain back after each analysis.
      - ``noise`` at every corner on the extracted bank, 1 mV inside each trip
-       in both states. Met, 0.396 mV at worst (slow corner), in ``signoff
-       sim`` ahead of the next full run.
+       in both states. Met, 0.3957 mV at worst (slow corner).
    * - Chatter on a slow ramp or after a step was only a note.
      - serious
      - The trip benches print the most edges on one slow crossing and the

@@ -14,6 +14,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
+# rows that the specification sets at one corner only, so they have no typical value
+SINGLE_CORNER = {"battery_current"}
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 # (row, what it is, source); the source says where the figure comes from. "extracted bank" is
@@ -40,6 +42,14 @@ ROWS = [
     ("startup", "Supply or EN rising to valid outputs", "extracted bank"),
     ("bias_loop", "Peak loop gain of the bias reference", "extracted bank"),
     ("speed_toggle_kick", "Move of a parked comparator's input after a SPEED change", "extracted bank"),
+    ("function_typical", "One clean thermometer transition per threshold, both modes, tt (1 is clean)", "extracted bank"),
+    ("function", "One clean thermometer transition per threshold, both modes (1 is clean)", "extracted bank"),
+    ("edges_per_crossing_slow", "Most edges on one slow crossing, slow mode, 30 samples", "extracted bank"),
+    ("edges_per_crossing_fast", "Most edges on one slow crossing, fast mode, 30 samples", "extracted bank"),
+    ("edges_per_step", "Most edges after one ±100 mV step", "extracted bank"),
+    ("startup_reference", "Reference running after every start-up case (1 is running)", "extracted bank"),
+    ("noise_stretch", "Input noise, stretch row of 1 mV", "extracted bank"),
+    ("delay_fast_stretch", "Delay, fast mode, stretch row of 10 us", "extracted bank"),
     ("hour_ramp", "Output transitions per crossing, one-hour 5 mV/min ramp with noise", "model"),
     ("model_agreement", "Model centres against the transistors'", "model"),
 ]
@@ -53,7 +63,6 @@ FIGURES = [
     ("model", "delay_440_slow_us", "Delay, 4.40 V, slow mode, 100 mV step, bank alone", "us", "extracted bank"),
     ("model", "delay_440_fast_model_us", "Delay, 4.40 V, fast mode, 100 mV step", "us", "model"),
     ("model", "delay_440_fast_us", "Delay, 4.40 V, fast mode, 100 mV step, bank alone", "us", "extracted bank"),
-    ("pins", "ibat_5v5_na", "Pin current at 5.5 V", "nA", "extracted bank"),
 ]
 
 
@@ -82,6 +91,8 @@ def typical(run, row, values):
     for where, numbers in values.items():
         if where == "tt" or where.startswith("tt "):
             return numbers
+    if row in SINGLE_CORNER:
+        return []
     raise Missing(f"row {row} has no value at tt")
 
 
@@ -117,7 +128,7 @@ def table(run, commit):
         values, unit = rows[row]
         every = [v for numbers in values.values() for v in numbers]
         typ = typical(run, row, values)
-        lines += [f"   * - {what}", f"     - {fmt(min(every))}", f"     - {fmt(max(typ))}",
+        lines += [f"   * - {what}", f"     - {fmt(min(every))}", f"     - {fmt(max(typ)) if typ else ''}",
                   f"     - {fmt(max(every))}", f"     - {unit}",
                   f"     - {source}, {row}"]
     for bench, name, what, unit, source in FIGURES:

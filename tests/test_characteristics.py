@@ -41,7 +41,7 @@ def _cells(text, what):
 def test_rows_take_least_tt_and_greatest_in_either_order(tmp_path, order):
     text = ch.table(_run(tmp_path, order), "abc1234")
     assert _cells(text, "Hysteresis, 3.00 V, slow mode")[:3] == ["1", "2", "3"]
-    assert _cells(text, "Pin current at 5.5 V")[:3] == ["10", "10" if order > 0 else "30", "30"]
+    assert _cells(text, "Delay, 4.40 V, slow mode, 100 mV step")[:3] == ["10", "10" if order > 0 else "30", "30"]
 
 
 def test_a_centre_takes_its_nominal_run_and_the_widest_3_sigma_bounds(tmp_path):
@@ -60,7 +60,7 @@ def test_a_missing_row_or_figure_fails(tmp_path):
 
 def test_a_missing_figure_fails(tmp_path):
     run = _run(tmp_path)
-    (run / "spec" / "pins" / "slow" / "run.log").write_text("other = 1\n")
+    (run / "spec" / "model" / "slow" / "run.log").write_text("other = 1\n")
     with pytest.raises(ch.Missing):
         ch.table(run, "abc1234")
 
@@ -71,3 +71,13 @@ def test_a_garbled_value_fails(tmp_path):
     path.write_text(path.read_text().replace(",2.0,", ",two,", 1))
     with pytest.raises(ValueError):
         ch.table(run, "abc1234")
+
+
+def test_a_single_corner_row_has_no_typical_value(tmp_path):
+    run = _run(tmp_path)
+    path = run / "spec" / "values.csv"
+    lines = [line for line in path.read_text().splitlines()
+             if not (line.startswith("battery_current,") and '"fast"' not in line)]
+    path.write_text("\n".join(lines) + "\n")
+    cells = _cells(ch.table(run, "abc1234"), "Pin current at 4.4 V, 70 °C, fast resistor corner")
+    assert cells[:3] == ["3", "", "3"]
