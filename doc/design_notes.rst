@@ -429,3 +429,15 @@ the bench before it printed a centre. The model bench now measures the whole
 monitor's trips first, lays the noise sweeps about them, and checks only the
 bias, the feeds and the gain (at least 1e-3 V/V from the pin to OUTA-OUTB) of
 the state that .noise linearises.
+
+**The step bench lost its reference at fs_cold.** At fs, 3.0 V, 0 °C, the
+second step run found its operating point only through the transient
+fallback, and the transient's own initial solution then settled in the
+reference's zero-current state, from which the start-up circuit (which acts on
+a supply ramp or on EN) did not restart it within 1.6 ms. An operating point
+alone from the same deck found the running state. Not mended: the case is in
+``signoff/pending`` and ``doc/crossings.rst``.
+
+**A bench without a row does not run in CI.** The pins bench (VDD absent, the
+pin at 0 V and 5.5 V) has no row, and ``signoff run`` ran none of it, so its
+figures come from ``signoff sim`` at tt, slow and fast, as the datasheet says.

@@ -139,8 +139,10 @@ def ramp_trips(table, channel, turn):
 
 
 def step_delays(table, channel, times):
-    """Delay of the first rising edge after each step time."""
+    """Delay of the rising edge after each step time; each step must give one edge up and one down."""
     found = output_edges(table, channel)
+    if [d for _, d in found] != [1, -1] * len(times):
+        raise MeasureError(f"a{channel} does not rise once and fall once for each of its {len(times)} steps")
     delays = []
     for start in times:
         later = [t for t, d in found if d > 0 and t > start]

@@ -156,7 +156,13 @@ def test_step_delays_take_the_first_rise_after_each_step():
     delays = model_bench.step_delays(table, "425", [1e-3, 4e-3])
     assert delays == pytest.approx([50e-6, 200e-6], abs=2e-6)
     with pytest.raises(MeasureError):
-        model_bench.step_delays(table, "425", [1e-3, 6e-3])
+        model_bench.step_delays(table, "425", [1e-3, 6e-3, 8e-3])
+
+
+def test_step_delays_refuse_a_bounce():
+    table = _table([(1.05e-3, 1.5e-3), (1.6e-3, 2e-3), (4.2e-3, 5e-3)], [0, 0, 0])
+    with pytest.raises(MeasureError):
+        model_bench.step_delays(table, "425", [1e-3, 4e-3])
 
 
 def test_header_parameter_must_be_set_once():
