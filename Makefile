@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function trip_slow trip_fast noise step supply battery startup stability
+BENCHES := function parks trip_slow trip_fast noise step supply battery startup stability
 CROSSINGS := slow_hot,fast_cold,fast_low,slow_high,slow_bcs,fast_wcs,sf_cold,fs_cold,slow_hot_high,fast_cold_low,sf_hot,fs_hot
 CROSSING_BENCHES := battery stability supply noise step startup trip_slow
 CROSSING_JOBS ?= 4

@@ -1,15 +1,15 @@
 * foycell-window battery-pin current at 4.4 V: enabled and disabled, both modes
 
-* supply and reference as in supply.inc, with EN falling at 2 ms
-vsup sup 0 {vdd}
+* supply, reference and enable as in start.inc, with EN falling again at 7 ms
+vsup sup 0 pwl(0 0 10u 0 20u {vdd})
 rsup sup vdd 10
-ven ensrc 0 pwl(0 {vdd} 2m {vdd} 2.0001m 0)
-ren ensrc en 1k
-vrefsrc refsrc 0 {vref}
+vrefsrc refsrc 0 pwl(0 0 30u 0 40u {vref})
 rref refsrc vref 10k
+ven ensrc 0 pwl(0 0 50u 0 51u {vdd} 7m {vdd} 7.0001m 0)
+ren ensrc en 1k
 
-* logic inputs through their source impedance
-vspeed spsrc 0 pwl(0 0 1m 0 1.0001m {vdd} 3m {vdd} 3.0001m 0)
+* SPEED through its source impedance, high from 6 to 8 ms
+vspeed spsrc 0 pwl(0 0 6m 0 6.0001m {vdd} 8m {vdd} 8.0001m 0)
 rspeed spsrc speed 1k
 
 * pin at 4.4 V through 100 ohm
@@ -20,9 +20,12 @@ rpin pinsrc vbat 100
 
 .control
 save i(vpin)
-tran 1u 4m 0 10u
+tran 1u 9m 0 10u
+
+* slow and fast mode enabled, then fast and slow mode disabled, once the taps have settled
+* from the pairs' start-up charge
 set worst = 0
-foreach window 1 2 3 4
+foreach window 6 7 8 9
   let stop = $window*1m
   let from = stop - 0.3m
   meas tran ipin avg i(vpin) from=$&from to=$&stop

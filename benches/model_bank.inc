@@ -44,7 +44,8 @@ cl3 a440 0 20f
 .nodeset v(vcas)=1.6 v(xbias.dead)=0 v(xbias.casmid)=0.7
 .nodeset v(ib300)=0.585 v(ib425)=0.585 v(ib440)=0.585
 
-* every latch low, as each run starts below the window
-.nodeset v(xdut.outa300)={vdd} v(xdut.outb300)={vdd-0.7}
-.nodeset v(xdut.outa425)={vdd} v(xdut.outb425)={vdd-0.7}
-.nodeset v(xdut.outa440)={vdd} v(xdut.outb440)={vdd-0.7}
+* every latch low, as each run starts below the window, with node x of each output stage
+* (extracted names) high
+.nodeset v(xdut.outa300)={vdd} v(xdut.outb300)={vdd-0.7} v(xdut.xo300_x)={vdd}
+.nodeset v(xdut.outa425)={vdd} v(xdut.outb425)={vdd-0.7} v(xdut.xo425_x)={vdd}
+.nodeset v(xdut.outa440)={vdd} v(xdut.outb440)={vdd-0.7} v(xdut.xo440_x)={vdd}

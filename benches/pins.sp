@@ -2,13 +2,14 @@
 
 .param on=0 pin=4.4
 
-* supply, enable and reference through their source impedances; the outputs' load keeps its own supply
-vsup sup 0 {on*vdd}
+* supply, reference and enable as in start.inc, with VDD and EN only where on is 1;
+* the outputs' load keeps its own supply
+vsup sup 0 pwl(0 0 10u 0 20u {on*vdd})
 rsup sup vdd 10
-ven ensrc 0 {on*vdd}
-ren ensrc en 1k
-vrefsrc refsrc 0 {vref}
+vrefsrc refsrc 0 pwl(0 0 30u 0 40u {vref})
 rref refsrc vref 10k
+ven ensrc 0 pwl(0 0 50u 0 51u {on*vdd})
+ren ensrc en 1k
 vspeed spsrc 0 0
 rspeed spsrc speed 1k
 
@@ -35,7 +36,7 @@ alterparam on = 1
 foreach volts 0 5.5
   alterparam pin = $volts
   reset
-  tran 1u 3m 0 10u
+  tran 1u 4m 0 10u
   let k = length(v(a300)) - 1
   let half = v(vdd)[k]/2
   let high = (v(a300)[k] gt half) + (v(a425)[k] gt half) + (v(a440)[k] gt half)

@@ -12,6 +12,11 @@ rpin pinsrc vbat 100
 
 .include $ROOT/benches/fixture.inc
 
+* every latch low with the cell at 2.7 V, and node x of each output stage (extracted names) high
+.nodeset v(xdut.xbank.outa300)={vdd} v(xdut.xbank.outb300)={vdd-0.7} v(xdut.xbank.xo300_x)={vdd}
+.nodeset v(xdut.xbank.outa425)={vdd} v(xdut.xbank.outb425)={vdd-0.7} v(xdut.xbank.xo425_x)={vdd}
+.nodeset v(xdut.xbank.outa440)={vdd} v(xdut.xbank.outb440)={vdd-0.7} v(xdut.xbank.xo440_x)={vdd}
+
 
 * Z of the NMOS and PMOS gate nodes, one column a run; the loop gain is then
 * T = Z12 Z21 / (Z11 Z22), the coupling of the two nodes over their own impedances

@@ -1,6 +1,6 @@
 * foycell-window trip points, slow mode
 
-.param spd=0 slow=2
+.param spd=0 slow=4
 .include $ROOT/benches/trip.inc
 
 .end

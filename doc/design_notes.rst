@@ -396,6 +396,76 @@ failed at its initial time point with "timestep too small" at node vdd in 3 of
 22 function runs, so source stepping is on again (itl6=100) and the sf_cold
 case is listed in ``signoff/pending``.
 
+**No bench asks ngspice for the running monitor's operating point any more.**
+With three latches on megohm taps and a bias loop that has a dead state, every
+trip, step, function and supply run found its point only through ``optran``'s
+20 ms transient, at 10 us steps and about 2000 time points a run. Every
+transient bench now starts with VDD, VREF and EN at 0 V (``benches/start.inc``),
+a point that Newton finds at once, and raises them with real edges, VDD at
+10 us, VREF at 30 us and EN at 50 us. The monitor's own start-up circuit then
+starts the bias loop, as on the chip. The start costs 1100 to 1500 time points,
+mostly at the VDD and EN edges, and gentler edges (100 us ramps) saved no more
+than 400. The pairs' start-up charge leaves TAP300 15 mV high at the pin 1 ms
+after EN, 1.4 mV at 6 ms and 0.14 mV at 12 ms (trip bench at tt), so every bench
+holds the cell still for 12 ms before its stimulus. The ``optran`` line is gone
+from ``signoff/monitor.toml``. The stability and noise benches keep their
+starting guesses and DC points, and the model bench's bank runs keep theirs,
+which converged without the fallback at tt, slow and fast.
+
+**The physical start made the function bench a few long runs.** Its 22 runs,
+each with its own operating point and 10 of them through ``optran``, took
+700 s at tt. The ramps and the brown-out and hot-plug edges are now three runs
+(``benches/function.sp``), and the SPEED-toggle parks moved to a bench of their
+own (``benches/parks.sp``), which finds the fast-mode trips in one run and
+parks each comparator four times in one run per comparator. Parks that used to
+count against ``function`` now count against the project's own row
+``speed_toggle_clean``. At tt the function bench took 153 s and gave the same
+kick at a transition (0.07288 mV), and the parks gave the same SPEED kick at the
+fast corner (1.263 mV).
+
+**A latch flip costs about 350 time points.** Around each output edge ngspice
+holds the step near 0.3 us for some 100 us of regeneration and output slewing,
+so a trip run's cost is set by its flips and its start, not by its length. A
+first two-rate trip bench that passed every band up and down at both rates had
+twelve flips of its own and two more on the moves between bands, 14 in all,
+and cost 7900 time points against 5900 for the old single-rate bench. The bench
+now passes each band up and down at its rate and up again at twice the rate,
+and every band ends above its threshold, so it has nine flips.
+
+**The standing hysteresis from two ramp rates still holds some lag.** The
+trip's lag grows more slowly than the ramp rate (about as rate^0.6 at tt in
+slow mode), so a straight line through two rates leaves part of it in. At tt,
+slow mode, 3.00 V, the standing hysteresis came to 27.2 mV from 2 and 4 mV/ms,
+28.6 mV from 5 and 10 mV/ms and 30.4 mV from 10 and 20 mV/ms, against 25.2 mV
+from the noise bench's DC sweeps and 29.1 mV on the old 2 mV/ms ramp. The
+benches use 4 and 8 mV/ms in slow mode and 7 and 14 mV/ms in fast mode, where
+the lag is a third as long. The falling trip takes the rising trip's lag,
+since the centre moved by under 0.1 mV between the two rates.
+
+**Fast-mode latch flips stop runs with "timestep too small" unless they are
+entered with short steps.** In the sampled trip runs at the slow corner with
+50 us steps, about one fast-mode latch flip in 300 stopped its run at node vdd,
+whatever the charge tolerance (1e-17, 1e-15 and 1e-14 C each lost 1 or 2 runs
+of 31) or the ramp rate (3.5 and 7 mV/ms as well as 7 and 14 mV/ms), and the
+trapezoidal rule lost 4 of 31. A single failing run passed again with almost
+any change (another gmin, abstol, supply resistor or solver), so only whole
+sampled runs tell. Slow mode ran every one of 62 runs at 50 us, and fast mode
+every one of 31 at 20 us. The trip benches therefore take 20 us steps in fast
+mode and 50 us in slow mode, and ngspice's default charge tolerance of 1e-14 C,
+since the project's 1e-17 C held every flip to steps of a few hundred ns and
+made a run 1.7 times as long, with every trip within 0.01 mV. At tt the trip
+runs then took 33 and 41 s (slow and fast mode) against 34 s for the old
+single-rate benches. The step and parks benches stopped at their first SPEED
+edge with 1e-17 C, in the internal node of the REF440 filter's rhigh resistor
+(tt), and take 1e-14 C and 20 us steps too. At 1e-17 C, 10 us steps did not
+help, and 1 us SPEED edges let the step runs pass with 2.5 times the time
+points. The function bench keeps 1e-17 C and takes 10 us steps on its ramps.
+
+**A ``.param`` named m broke ``save $keep``.** In the parks bench the
+``save`` of a list held in a control variable gave "no data saved" as long as
+the deck had a parameter m. The bench names its parameters centre, upper and
+lower and lists its vectors in full.
+
 Model
 -----
 

@@ -165,3 +165,50 @@ commit af29e5c, and the README lists every row of that run.
      - serious
      - Each input track runs between VCAS and one pair drain.
      - ``speed_toggle_kick`` on the extracted bank. Met, 1.263 mV at worst (fast corner), and ``function`` clean at every corner.
+   * - ngspice finds the running monitor's operating point only through its
+       transient fallback (``optran``): the function bench lost its point at
+       sf, 3.0 V, 0 °C, and the step bench started a dead reference at fs,
+       3.0 V, 0 °C.
+     - serious
+     - Every transient bench starts with VDD, VREF and EN at 0 V and raises
+       them with real edges, then holds the cell for 12 ms before its
+       stimulus. The ``optran`` line is gone. The stability bench and the
+       model bench's bank runs get a starting guess for every latch and node x.
+     - Every bench at tt, slow and fast. The function bench at sf_cold and the
+       step bench at fs_cold now run (``doc/crossings.rst``).
+   * - The extracted bank is 3 to 4 times slower than its schematic, and the
+       slow-mode delay was judged at ss, 3.0 V, 0 °C, where ss, 3.6 V, 0 °C
+       is worse.
+     - serious
+     - The delay rows are also judged at ss, 3.6 V, 0 °C. The bank's wiring
+       is not redrawn yet.
+     - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met (see the
+       README), with little margin in slow mode. The rewiring is open.
+   * - A large pin move leaves TAP300 13 mV off at the pin for 100 us, so a
+       brown-out landing 10 mV past the 3.00 V trip is seen 0.5 ms late.
+     - serious
+     - Not mended yet: the ladder is still compensated by one pair at TAP300.
+     - Open. The function bench's brown-out lands 285 mV past every trip.
+   * - A fourth channel would take CI over 120 minutes on a machine with two
+       cores.
+     - minor
+     - The physical start, a function bench of three runs, trip benches with
+       nine latch flips a run, and a start-up fault aimed at the supply bench.
+     - The time of ``.ci/run`` on 8 cores, in the README.
+   * - The supply bench can pass with the reference dead.
+     - minor
+     - It reads the voltage across the bias loop's resistor and gives no
+       figure below 5 mV.
+     - ``supply_slow`` and ``supply_fast``; the planted start-up fault now
+       aims at ``supply_slow``.
+   * - A SPEED-toggle park can sit past the trip of the mode it enters.
+     - minor
+     - Not mended yet: the parks bench still parks against the fast-mode trips
+       and judges the kick.
+     - Open. ``speed_toggle_clean`` and ``speed_toggle_kick`` on the parks
+       bench.
+   * - The hysteresis rows included the ramp lag.
+     - minor
+     - The trip benches pass each band up at two rates and take the standing
+       trips from them. What lag remains is in the design notes.
+     - ``hysteresis_*`` rows at every corner.

@@ -15,7 +15,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
 # rows that the specification sets at one corner only, so they have no typical value
-SINGLE_CORNER = {"battery_current"}
+SINGLE_CORNER = {"battery_current", "delay_slow_high_supply", "delay_fast_high_supply"}
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 # (row, what it is, source); the source says where the figure comes from. "extracted bank" is
@@ -36,12 +36,15 @@ ROWS = [
     ("noise", "Input noise at the pin, 1 Hz to 100 kHz, slow mode (.noise estimate)", "extracted bank"),
     ("delay_slow", "Delay, ±100 mV step at the pin, slow mode", "extracted bank"),
     ("delay_fast", "Delay, ±100 mV step at the pin, fast mode", "extracted bank"),
+    ("delay_slow_high_supply", "Delay, ±100 mV step at the pin, slow mode, ss, 3.6 V, 0 °C", "extracted bank"),
+    ("delay_fast_high_supply", "Delay, ±100 mV step at the pin, fast mode, ss, 3.6 V, 0 °C", "extracted bank"),
     ("supply_slow", "Supply current, ladder excluded, 3.3 V, 27 °C, slow mode", "extracted bank"),
     ("supply_fast", "Supply current, ladder excluded, 3.3 V, 27 °C, fast mode", "extracted bank"),
     ("battery_current", "Pin current at 4.4 V, 70 °C, fast resistor corner", "extracted bank"),
     ("startup", "Supply or EN rising to valid outputs", "extracted bank"),
     ("bias_loop", "Peak loop gain of the bias reference", "extracted bank"),
     ("speed_toggle_kick", "Move of a parked comparator's input after a SPEED change", "extracted bank"),
+    ("speed_toggle_clean", "No output moves on a SPEED change in a park (1 is clean)", "extracted bank"),
     ("function_typical", "One clean thermometer transition per threshold, both modes, tt (1 is clean)", "extracted bank"),
     ("function", "One clean thermometer transition per threshold, both modes (1 is clean)", "extracted bank"),
     ("edges_per_crossing_slow", "Most edges on one slow crossing, slow mode, 30 samples", "extracted bank"),

@@ -6,13 +6,14 @@ corner, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Every simulation is its own:
 1. the ladder alone gives each tap's ratio and the Thevenin impedance of every
    comparator input (benches/model_ladder.inc);
 2. the bank and the bias block alone, fed through those impedances, give each
-   comparator's offset, hysteresis and ramp lag from slow ramps at the trip benches'
-   rates and at half of them, and its delay against overdrive from steps, in both
-   modes (benches/model_bank.inc);
+   comparator's offset, hysteresis and ramp lag from slow ramps at 2 mV/ms (slow mode)
+   or 3.5 mV/ms (fast mode) and at half of that, and its delay against overdrive from
+   steps, in both modes (benches/model_bank.inc);
 3. the whole monitor, held 1 mV inside each rising trip as in the noise bench, gives
    the input noise spectrum in slow mode;
-4. the whole monitor's trip ramps in both modes (benches/trip.inc) give the
-   transistors' centres, against which the model's are judged.
+4. the whole monitor's trip ramps in both modes (benches/trip.inc, its first and slower
+   ramp through each band) give the transistors' centres, against which the model's are
+   judged.
 
 It prints transitions_per_crossing (the hour ramp, slow mode), centre_error_mv, and the
 model's hysteresis and delay beside the transistors' as figures with no limit.
@@ -34,8 +35,10 @@ CHANNELS = ("300", "425", "440")
 THRESHOLDS = {"300": 3.00, "425": 4.25, "440": 4.40}
 INPUTS = {"n300": "tap300", "n425": "tap425", "n440": "tap440", "r425": "ref425", "r440": "ref440"}
 MODES = {"slow": 0, "fast": 1}
-# the trip benches' slow rates at the pin, V/s
+# the bank ramps' rates at the pin, V/s (each also run at half the rate)
 RATES = {"slow": 2.0, "fast": 3.5}
+# the first of the trip benches' two rates, for the whole monitor's trip runs
+TRIP_RATES = {"slow": 5.0, "fast": 7.0}
 
 # ramps on the bank: from SPAN below each threshold to SPAN above and back, at the pin; no trip
 # of the crossings without mismatch lay more than 24 mV from its threshold
@@ -270,7 +273,7 @@ def noise_fit(run_header, netlist, root, folder, vdd, centres):
 def monitor_trips(run, header, netlist, root, folder, mode):
     spd = MODES[mode]
     deck = "\n".join([f"* foycell-window model bench: whole-monitor trips, {mode} mode", f".include {header}",
-                      f".include {netlist}", f".param spd={spd} slow={RATES[mode]}",
+                      f".include {netlist}", f".param spd={spd} slow={TRIP_RATES[mode]}",
                       f".include {root}/benches/trip.inc", ".end", ""])
     sub = folder / f"trip_{mode}"
     sub.mkdir(exist_ok=True)
@@ -289,7 +292,7 @@ def slow_trips(table):
     found = {}
     for channel in CHANNELS:
         edges_seen = {1: [], -1: []}
-        for start, stop, direction in post.slow_segments(time, table["v(cell)"]):
+        for start, stop, direction, _ in post.slow_segments(time, table["v(cell)"]):
             edges_seen[direction] += [t for t, d in post.edges_between(table, channel, start, stop) if d == direction]
         if not edges_seen[1] or not edges_seen[-1]:
             raise MeasureError(f"a{channel} does not switch both ways on the slow ramps")
@@ -334,7 +337,7 @@ def main():
             rising, falling = transistors[mode][channel]
             error = model.centre(p) - 0.5 * (rising + falling)
             errors.append(abs(error))
-            hys_model = model.hysteresis(p, RATES[mode])
+            hys_model = model.hysteresis(p, TRIP_RATES[mode])
             start, stop = THRESHOLDS[channel] - 0.1, THRESHOLDS[channel] + 0.1
             print(f"note: {mode} {channel}: " + ", ".join(f"{k} {v:.6g}" for k, v in p.items()))
             print(f"centre_{channel}_{mode}_model = {model.centre(p):.6f}")

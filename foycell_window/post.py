@@ -16,13 +16,24 @@ from foycell_window import measure
 OUTPUTS = ("300", "425", "440")
 TARGETS = {"300": 3.00, "425": 4.25, "440": 4.40}
 RATIOS = {"300": 374 / 935, "425": 264 / 935, "440": 255 / 935}
-PARK_CASES = {1: ("centre", 0), 2: ("centre", 1), 3: ("inside", 0), 4: ("inside", 1)}
+# timing of the function bench's runs: ramps turn at RAMP_TURN, and the edges run
+# steps the pin down at BROWN_OUT, to 0 V at DROP and up at HOT_PLUG
+SETTLED = 12e-3
+RAMP_TURN = 32e-3
+BROWN_OUT = 12.5e-3
+DROP = 13.5e-3
+HOT_PLUG = 16.5e-3
 
-# timing of the function bench's runs
-RAMP_TURN = 21e-3
+# timing of the parks bench: each park starts PARK apart after SETTLED, holds still from
+# PARK_SETTLED into it, and has SPEED fall and rise at PARK_TOGGLES
+PARK = 4.5e-3
+PARK_CASES = (("centre", "low", 0), ("centre", "high", 1), ("rising", "low", 0), ("falling", "high", 1))
 PARK_SETTLED = 1.65e-3
 PARK_TOGGLES = (2.3e-3, 3.3e-3)
-EDGE_AT = 0.8e-3
+PARK_INSIDE = 5e-3
+
+# the bank bench's ramps turn at BANK_TURN
+BANK_TURN = 21e-3
 
 
 def output(tag):
@@ -84,11 +95,11 @@ def kick_after(table, instant, span, tags=OUTPUTS, before=20e-6):
     return largest
 
 
-def ramp_edges(table, turn, misses):
-    """One edge each way per output, in thermometer order, on a ramp up then down."""
+def ramp_edges(table, start, turn, misses):
+    """One edge each way per output, in thermometer order, on a ramp up from start to turn and down."""
     rises, falls = {}, {}
     for tag in OUTPUTS:
-        up = edges_between(table, tag, 0.0, turn)
+        up = edges_between(table, tag, start, turn)
         down = edges_between(table, tag, turn, table["time"][-1])
         if [d for _, d in up] != [1]:
             misses.append(f"a{tag} made {len(up)} edges on the way up")
@@ -105,30 +116,18 @@ def ramp_edges(table, turn, misses):
     return rises, falls
 
 
-def check_ramp(table, turn, misses):
+def check_ramp(table, start, turn, misses):
     """Thermometer edges on the ramp, and the largest input kick after any of them."""
-    rises, falls = ramp_edges(table, turn, misses)
+    rises, falls = ramp_edges(table, start, turn, misses)
     kicks = [kick_after(table, t, 200e-6, [tag]) for tag, t in list(rises.items()) + list(falls.items())]
     return max(kicks, default=0.0)
 
 
-def check_park(table, tag, state, settle, toggles, misses):
-    """No output moves once parked, and the parked output holds the state it was brought to."""
-    if level_at(table, tag, toggles[0] - 50e-6) != state:
-        misses.append(f"a{tag} was not {'high' if state else 'low'} when parked")
-    for other in OUTPUTS:
-        moved = edges_between(table, other, settle, table["time"][-1])
-        if moved:
-            misses.append(f"a{other} moved {len(moved)} times while parked for a{tag}")
-    return max(kick_after(table, toggle, 0.9e-3, [tag], before=50e-6) for toggle in toggles)
-
-
-def check_edge(table, start, expected, misses, name):
-    """Edges after the pin's step: expected maps an output to its edge directions."""
+def check_edge(table, start, stop, expected, misses, name):
+    """Edges between the pin's step at start and stop: expected maps an output to its edge directions."""
     for tag in OUTPUTS:
-        found = [d for _, d in edges_between(table, tag, start, table["time"][-1])]
-        allowed = expected[tag]
-        if found not in allowed:
+        found = [d for _, d in edges_between(table, tag, start, stop)]
+        if found != expected[tag]:
             misses.append(f"a{tag} made edges {found} on the {name} edge")
 
 
@@ -137,27 +136,69 @@ def function(folder):
     kicks = []
     for mode in ("slow", "fast"):
         table = load(folder, f"func_ramp_{mode}.txt")
-        kicks.append(check_ramp(table, RAMP_TURN, misses))
-    speed_kicks = []
+        before = len(misses)
+        kicks.append(check_ramp(table, SETTLED, RAMP_TURN, misses))
+        misses[before:] = [f"{mode}-mode ramp: {miss}" for miss in misses[before:]]
+    table = load(folder, "func_edges.txt")
     for tag in OUTPUTS:
-        for case, (_, state) in PARK_CASES.items():
-            table = load(folder, f"func_park_{tag}_{case}.txt")
-            speed_kicks.append(check_park(table, tag, state, PARK_SETTLED, PARK_TOGGLES, misses))
-    down = load(folder, "func_edge_down.txt")
-    if level_at(down, "440", EDGE_AT - 10e-6) != 1:
-        misses.append("a440 was not high at 4.40 V before the brown-out edge")
-    check_edge(down, EDGE_AT, {"300": [[-1]], "425": [[-1]], "440": [[-1]]}, misses, "brown-out")
-    up = load(folder, "func_edge_up.txt")
-    check_edge(up, EDGE_AT, {"300": [[1]], "425": [[]], "440": [[]]}, misses, "hot-plug")
+        if level_at(table, tag, BROWN_OUT - 10e-6) != 1:
+            misses.append(f"a{tag} was not high at 4.40 V before the brown-out edge")
+    check_edge(table, BROWN_OUT, DROP, {"300": [-1], "425": [-1], "440": [-1]}, misses, "brown-out")
+    check_edge(table, DROP, HOT_PLUG, {"300": [], "425": [], "440": []}, misses, "drop to 0 V")
+    check_edge(table, HOT_PLUG, table["time"][-1], {"300": [1], "425": [], "440": []}, misses, "hot-plug")
     for miss in misses:
         print(f"miss: {miss}")
     print(f"clean = {0 if misses else 1}")
     print(f"kick_mv = {1e3 * max(kicks):.4g}")
-    print(f"speed_kick_mv = {1e3 * max(speed_kicks):.4g}")
 
 
-def slow_segments(time, vbat, fastest=10.0, slowest=0.5):
-    """(start, stop, direction) of the stretches where the pin moves at slowest to fastest V/s."""
+def park_targets(trips):
+    """Pin voltage of each park of one comparator, from its (rising, falling) trip."""
+    rising, falling = trips
+    centre = 0.5 * (rising + falling)
+    return {"centre": centre, "rising": rising - PARK_INSIDE, "falling": falling + PARK_INSIDE}
+
+
+def check_park(table, tag, start, target, state, misses, name):
+    """The parked pin is on its target, no output moves, and the output holds its state; the kick."""
+    settled, stop = start + PARK_SETTLED, start + PARK
+    toggles = [start + toggle for toggle in PARK_TOGGLES]
+    pin = measure.value_at(table["time"], table["v(vbat)"], toggles[0])
+    if abs(pin - target) > 1e-3:
+        misses.append(f"{name}: the pin is at {pin:.4f} V, not {target:.4f} V")
+    if level_at(table, tag, toggles[0] - 50e-6) != state:
+        misses.append(f"{name}: a{tag} was not {'high' if state else 'low'} when parked")
+    for other in OUTPUTS:
+        moved = edges_between(table, other, settled, stop)
+        if moved:
+            misses.append(f"{name}: a{other} moved {len(moved)} times")
+    return max(kick_after(table, toggle, 0.9e-3, [tag], before=50e-6) for toggle in toggles)
+
+
+def parks(folder):
+    misses = []
+    table = load(folder, "park_trips.txt")
+    if "v(cell)" not in table:
+        raise measure.MeasureError("park_trips.txt has no column v(cell)")
+    passes = ramp_trips(table, [])
+    kicks = []
+    for tag in OUTPUTS:
+        if len(passes.get((tag, 1), [])) != 1 or len(passes.get((tag, -1), [])) != 1:
+            raise measure.MeasureError(f"no single slow ramp each way through {TARGETS[tag]} V")
+        targets = park_targets((passes[(tag, 1)][0][1], passes[(tag, -1)][0][1]))
+        table = load(folder, f"park_{tag}.txt")
+        for index, (where, side, state) in enumerate(PARK_CASES):
+            place = "the centre" if where == "centre" else f"the {where} trip"
+            name = f"a{tag} parked at {place} from {'below' if side == 'low' else 'above'}"
+            kicks.append(check_park(table, tag, SETTLED + index * PARK, targets[where], state, misses, name))
+    for miss in misses:
+        print(f"miss: {miss}")
+    print(f"clean = {0 if misses else 1}")
+    print(f"speed_kick_mv = {1e3 * max(kicks):.4g}")
+
+
+def slow_segments(time, vbat, fastest=50.0, slowest=0.5):
+    """(start, stop, direction, rate) of the stretches where the pin moves at slowest to fastest V/s."""
     rate = np.gradient(vbat, time)
     slow = (np.abs(rate) >= slowest) & (np.abs(rate) <= fastest)
     found = []
@@ -169,53 +210,89 @@ def slow_segments(time, vbat, fastest=10.0, slowest=0.5):
         first = index
         while index < len(time) and slow[index] and np.sign(rate[index]) == np.sign(rate[first]):
             index += 1
-        if index - first > 2:
-            found.append((time[first], time[index - 1], int(np.sign(rate[first]))))
+        last = index - 1
+        if last - first > 1:
+            speed = abs(vbat[last] - vbat[first]) / (time[last] - time[first])
+            found.append((time[first], time[last], int(np.sign(rate[first])), float(speed)))
     return found
 
 
 def slow_crossings(table):
-    """(output, direction, start, stop) of each slow ramp of the pin through an output's threshold.
+    """(output, direction, start, stop, rate) of each slow ramp of the pin through an output's threshold.
 
     The ramps are found on the cell's open-circuit voltage, which has no steps where the
     ladder's load or an output edge moves the pin.
     """
     time, vbat = table["time"], table["v(vbat)"]
     found = []
-    for start, stop, direction in slow_segments(time, table["v(cell)"]):
+    for start, stop, direction, rate in slow_segments(time, table["v(cell)"]):
         low = measure.value_at(time, vbat, start)
         high = measure.value_at(time, vbat, stop)
         for tag, target in TARGETS.items():
             if min(low, high) < target < max(low, high):
-                found.append((tag, direction, start, stop))
+                found.append((tag, direction, start, stop, rate))
     return found
 
 
-def trips(table, notes):
-    """Pin voltages where each output first rises and falls on the slow ramps through its threshold."""
+def ramp_trips(table, notes):
+    """Pin voltage at each output's first edge on every slow ramp through its threshold.
+
+    Gives {(output, direction): [(rate, volts), ...]} with the rates in rising order.
+    """
     time, vbat = table["time"], table["v(vbat)"]
     found = {}
-    for tag, direction, start, stop in slow_crossings(table):
+    for tag, direction, start, stop, rate in slow_crossings(table):
         matching = [t for t, d in edges_between(table, tag, start, stop) if d == direction]
-        key = (tag, direction)
         if not matching:
             raise measure.MeasureError(
                 f"a{tag} has no {'rising' if direction > 0 else 'falling'} edge on its slow ramp")
         if len(matching) > 1:
             notes.append(f"a{tag} made {len(matching)} edges on one slow ramp; the first is taken")
-        if key in found:
-            raise measure.MeasureError(f"two slow ramps the same way through {TARGETS[tag]} V")
-        found[key] = measure.value_at(time, vbat, matching[0])
+        found.setdefault((tag, direction), []).append((rate, measure.value_at(time, vbat, matching[0])))
+    return {key: sorted(passes) for key, passes in found.items()}
+
+
+def ramp_lag(rising):
+    """How far the rising trip at the slower rate lies beyond the standing one.
+
+    Each trip lies beyond the standing one by the rate times the ramp lag, so two
+    rising trips (r1, v1) and (r2, v2) give r1 (v2 - v1) / (r2 - r1).
+    """
+    if len(rising) != 2:
+        raise measure.MeasureError(f"{len(rising)} slow ramps up through a threshold, not two")
+    (r1, v1), (r2, v2) = rising
+    if not r2 > 1.2 * r1:
+        raise measure.MeasureError(f"the two ramps run at {r1:.3g} and {r2:.3g} V/s, too close for a lag")
+    return r1 * (v2 - v1) / (r2 - r1)
+
+
+def trips(table, notes):
+    """Standing pin voltages where each output rises and falls, from the slow ramps through its threshold.
+
+    The falling trip is taken at the slower rate and moved by the rising trip's lag: the
+    comparator is symmetric, and its centre moves by under 0.1 mV between the two rates.
+    """
+    passes = ramp_trips(table, notes)
+    found = {}
     for tag in OUTPUTS:
-        for direction in (1, -1):
-            if (tag, direction) not in found:
-                raise measure.MeasureError(f"no slow ramp through {TARGETS[tag]} V in both directions")
+        rising, falling = passes.get((tag, 1), []), passes.get((tag, -1), [])
+        if not rising or not falling:
+            raise measure.MeasureError(f"no slow ramp through {TARGETS[tag]} V in both directions")
+        if len(falling) != 1:
+            raise measure.MeasureError(f"{len(falling)} slow ramps down through {TARGETS[tag]} V, not one")
+        lag = ramp_lag(rising)
+        (rate, up), (down_rate, down) = rising[0], falling[0]
+        if abs(down_rate - rate) > 0.2 * rate:
+            raise measure.MeasureError(f"the ramps through {TARGETS[tag]} V run at {rate:.3g} V/s up and {down_rate:.3g} V/s down")
+        found[(tag, 1)], found[(tag, -1)] = up - lag, down + lag
+        notes.append(f"a{tag}: {1e3 * (up - down):.3f} mV of hysteresis on the ramp at {rate:.3g} mV/ms, "
+                     f"{1e3 * lag:.3f} mV of lag each way")
     return found
 
 
 def crossing_edges(table):
     """Most edges, either way, that one output makes on one slow ramp through its threshold."""
-    counts = [len(edges_between(table, tag, start, stop)) for tag, _, start, stop in slow_crossings(table)]
+    counts = [len(edges_between(table, tag, start, stop)) for tag, _, start, stop, _ in slow_crossings(table)]
     if not counts:
         raise measure.MeasureError("no slow ramp through a threshold")
     return max(counts)
@@ -237,16 +314,16 @@ def trip(folder):
 
 
 def pin_steps(table, tag):
-    """(time, direction) of the pin's steps through the window centre, which go up then down."""
+    """(time, direction) of the pin's steps through the window centre, up then down in each slot."""
     centre = TARGETS[tag]
     pin = measure.edges(table["time"], table["v(vbat)"], centre - 0.05, centre + 0.05)
-    if [d for _, d in pin] != [1, -1]:
+    if not pin or [d for _, d in pin] != [1, -1] * (len(pin) // 2):
         raise measure.MeasureError(f"the pin does not step up then down through {centre} V")
     return pin
 
 
 def step_delays(table, tag):
-    """Delays from the pin crossing the window centre to the output's edge, rising and falling."""
+    """Delays from the pin crossing the window centre to the output's edge, for each step in turn."""
     delays = []
     for instant, direction in pin_steps(table, tag):
         later = [t for t, d in edges_between(table, tag, instant, table["time"][-1]) if d == direction]
@@ -262,19 +339,23 @@ def step_edges(table, tag):
     return [len(edges_between(table, tag, start, stop)) for start, stop in zip(bounds, bounds[1:])]
 
 
-STEP_RUNS = ((0, "slow", "slow mode"), (1, "fast", "fast mode"), (2, "fast", "fast mode 5 us after SPEED rises"))
+# the step bench's slots, in the order of each run
+STEP_SLOTS = (("slow", "slow mode"), ("fast", "fast mode"), ("fast", "fast mode 5 us after SPEED rises"))
 
 
 def step(folder):
     worst = {"slow": 0.0, "fast": 0.0}
     most = 0
-    for mode, figure, name in STEP_RUNS:
-        for tag in OUTPUTS:
-            table = load(folder, f"step_{mode}_{tag}.txt")
-            delays = step_delays(table, tag)
-            most = max(most, *step_edges(table, tag))
-            print(f"note: {name}, a{tag}: {1e6 * delays[0]:.3f} us rising, {1e6 * delays[1]:.3f} us falling")
-            worst[figure] = max(worst[figure], *delays)
+    for tag in OUTPUTS:
+        table = load(folder, f"step_{tag}.txt")
+        delays = step_delays(table, tag)
+        if len(delays) != 2 * len(STEP_SLOTS):
+            raise measure.MeasureError(f"step_{tag}.txt holds {len(delays) // 2} pairs of steps, not {len(STEP_SLOTS)}")
+        most = max(most, *step_edges(table, tag))
+        for slot, (figure, name) in enumerate(STEP_SLOTS):
+            rising, falling = delays[2 * slot:2 * slot + 2]
+            print(f"note: {name}, a{tag}: {1e6 * rising:.3f} us rising, {1e6 * falling:.3f} us falling")
+            worst[figure] = max(worst[figure], rising, falling)
     for figure, delay in worst.items():
         print(f"delay_{figure}_us = {1e6 * delay:.4f}")
     print(f"edges_per_step = {most}")
@@ -406,14 +487,15 @@ def bank_function(folder):
     for mode in ("slow", "fast"):
         table = load(folder, f"bank_ramp_{mode}.txt")
         before = len(misses)
-        ramp_edges(table, RAMP_TURN, misses)
+        ramp_edges(table, 0.0, BANK_TURN, misses)
         misses[before:] = [f"{mode} mode: {miss}" for miss in misses[before:]]
     for miss in misses:
         print(f"miss: {miss}")
     print(f"clean = {0 if misses else 1}")
 
 
-BENCHES = {"function": function, "bank_function": bank_function, "trip": trip, "step": step, "startup": startup}
+BENCHES = {"function": function, "parks": parks, "bank_function": bank_function, "trip": trip, "step": step,
+           "startup": startup}
 
 
 def main(argv):

@@ -23,80 +23,6 @@ def table_for(time, vbat, outputs):
     return table
 
 
-def trip_table(trips, bounces=None):
-    """Slow ramps through each threshold, up then down; trips maps tag to (rising, falling) pin volts.
-
-    bounces maps a tag to a number of extra edges, 1 ms apart, after its fall on the way down.
-    """
-    rate, fast = 2.0, 100.0
-    points = [(0.0, 2.85)]
-
-    def go(volts, speed):
-        last_time, last_volts = points[-1]
-        points.append((last_time + abs(volts - last_volts) / speed, volts))
-
-    for target in (3.00, 4.25, 4.40):
-        go(target - 0.03, fast)
-        go(target + 0.03, rate)
-        go(target - 0.03, rate)
-    knots_t, knots_v = zip(*points)
-    time = np.linspace(0.0, knots_t[-1], 200001)
-    vbat = np.interp(time, knots_t, knots_v)
-    outputs = {}
-    for index, tag in enumerate(post.OUTPUTS):
-        rising, falling = trips[tag]
-        up_start = knots_t[3 * index + 1]
-        down_start = knots_t[3 * index + 2]
-        rise_at = up_start + (rising - (post.TARGETS[tag] - 0.03)) / rate
-        fall_at = down_start + ((post.TARGETS[tag] + 0.03) - falling) / rate
-        extra = [fall_at + 1e-3 * (count + 1) for count in range((bounces or {}).get(tag, 0))]
-        outputs[tag] = logic(time, [rise_at] + extra[0::2], [fall_at] + extra[1::2])
-    table = table_for(time, vbat, outputs)
-    table["v(cell)"] = vbat.copy()
-    # the pin dips 1 mV at each output edge, as the ladder's load moves it
-    for tag in post.OUTPUTS:
-        table["v(vbat)"] = table["v(vbat)"] - 1e-3 * (np.abs(np.gradient(outputs[tag])) > 0)
-    return table
-
-
-def test_trips_give_centre_and_hysteresis():
-    wanted = {"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)}
-    found = post.trips(trip_table(wanted), [])
-    for tag, (rising, falling) in wanted.items():
-        assert found[(tag, 1)] == pytest.approx(rising, abs=1.1e-3)
-        assert found[(tag, -1)] == pytest.approx(falling, abs=1.1e-3)
-
-
-def test_trip_prints_signed_hysteresis(tmp_path, capsys):
-    # the 4.25 V output rises below where it falls: the hysteresis must come out negative
-    wanted = {"300": (3.012, 2.990), "425": (4.240, 4.262), "440": (4.421, 4.383)}
-    table = trip_table(wanted)
-    names = ["time", "v(vdd)", "v(cell)", "v(vbat)"] + [post.output(tag) for tag in post.OUTPUTS]
-    data = np.column_stack([table[name] for name in names])
-    np.savetxt(tmp_path / "trip.txt", data, header=" ".join(names), comments="")
-    post.trip(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["hysteresis_300"]) == pytest.approx(22.0, abs=1.1)
-    assert float(printed["hysteresis_425"]) == pytest.approx(-22.0, abs=1.1)
-    assert float(printed["centre_440"]) == pytest.approx(4.402, abs=1.1e-3)
-
-
-def test_trip_needs_the_cell_column(tmp_path):
-    table = trip_table({"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)})
-    names = ["time", "v(vdd)", "v(vbat)"] + [post.output(tag) for tag in post.OUTPUTS]
-    data = np.column_stack([table[name] for name in names])
-    np.savetxt(tmp_path / "trip.txt", data, header=" ".join(names), comments="")
-    with pytest.raises(measure.MeasureError):
-        post.trip(tmp_path)
-
-
-def test_trips_fail_without_an_edge():
-    table = trip_table({"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)})
-    table["v(a440)"] = np.zeros_like(table["time"])
-    with pytest.raises(measure.MeasureError):
-        post.trips(table, [])
-
-
 TRIP_COLUMNS = ["time", "v(vdd)", "v(cell)", "v(vbat)"] + [post.output(tag) for tag in post.OUTPUTS]
 
 
@@ -107,6 +33,113 @@ def write_table(folder, name, table, names):
 
 def printed_figures(out):
     return dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
+def trip_table(trips, bounces=None, lag=0.5e-3, rates=(6.0, 12.0)):
+    """Slow ramps through each threshold, up and down, then up at the second rate.
+
+    trips maps tag to standing (rising, falling); each trip lies beyond it by the rate times
+    lag. bounces maps a tag to a number of extra edges, 0.2 ms apart, after its last rise.
+    """
+    fast = 100.0
+    points = [(0.0, 2.85)]
+    edges_at = {tag: ([], []) for tag in post.OUTPUTS}
+
+    def go(volts, speed):
+        last_time, last_volts = points[-1]
+        points.append((last_time + abs(volts - last_volts) / speed, volts))
+
+    for tag, target in post.TARGETS.items():
+        rising, falling = trips[tag]
+        go(target - 0.05, fast)
+        go(target + 0.05, rates[0])
+        edges_at[tag][0].append(points[-2][0] + (rising + rates[0] * lag - (target - 0.05)) / rates[0])
+        go(target - 0.05, rates[0])
+        edges_at[tag][1].append(points[-2][0] + ((target + 0.05) - (falling - rates[0] * lag)) / rates[0])
+        go(target + 0.05, rates[1])
+        edges_at[tag][0].append(points[-2][0] + (rising + rates[1] * lag - (target - 0.05)) / rates[1])
+    knots_t, knots_v = zip(*points)
+    time = np.linspace(0.0, knots_t[-1], 200001)
+    vbat = np.interp(time, knots_t, knots_v)
+    outputs = {}
+    for tag in post.OUTPUTS:
+        rises, falls = edges_at[tag]
+        extra = [rises[-1] + 0.2e-3 * (count + 1) for count in range((bounces or {}).get(tag, 0))]
+        outputs[tag] = logic(time, rises + extra[1::2], falls + extra[0::2])
+    table = table_for(time, vbat, outputs)
+    table["v(cell)"] = vbat.copy()
+    # the pin dips 1 mV at each output edge, as the ladder's load moves it
+    for tag in post.OUTPUTS:
+        table["v(vbat)"] = table["v(vbat)"] - 1e-3 * (np.abs(np.gradient(outputs[tag])) > 0)
+    return table
+
+
+def test_trips_give_standing_centre_and_hysteresis():
+    wanted = {"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)}
+    found = post.trips(trip_table(wanted), [])
+    for tag, (rising, falling) in wanted.items():
+        assert found[(tag, 1)] == pytest.approx(rising, abs=1.1e-3)
+        assert found[(tag, -1)] == pytest.approx(falling, abs=1.1e-3)
+
+
+@pytest.mark.parametrize("rates", [(6.0, 12.0), (3.5, 7.0), (4.0, 12.0)])
+def test_ramp_lag_is_the_slower_ramp_s_share(rates):
+    # 0.5 ms of lag moves the trip 3 mV at 6 mV/ms, whichever the second rate
+    passes = sorted((rate, 4.400 + rate * 0.5e-3) for rate in rates)
+    assert post.ramp_lag(passes) == pytest.approx(rates[0] * 0.5e-3, rel=1e-6)
+
+
+def test_ramp_lag_needs_two_distinct_rates():
+    with pytest.raises(measure.MeasureError):
+        post.ramp_lag([(6.0, 4.403)])
+    with pytest.raises(measure.MeasureError):
+        post.ramp_lag([(6.0, 4.403), (6.1, 4.406)])
+    with pytest.raises(measure.MeasureError):
+        post.ramp_lag([(6.0, 4.403), (12.0, 4.406), (24.0, 4.412)])
+
+
+def test_ramp_lag_does_not_reach_the_hysteresis(tmp_path, capsys):
+    # 1 ms of lag adds 12 mV on the slower ramp's hysteresis; the standing 22 mV must come out
+    wanted = {"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)}
+    write_table(tmp_path, "trip.txt", trip_table(wanted, lag=1e-3), TRIP_COLUMNS)
+    post.trip(tmp_path)
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["hysteresis_300"]) == pytest.approx(22.0, abs=0.3)
+    assert float(printed["centre_425"]) == pytest.approx(4.251, abs=1.1e-3)
+
+
+def test_a_negative_lag_narrows_nothing_away(tmp_path, capsys):
+    # a faster ramp that trips earlier gives a lag below zero, which widens the hysteresis
+    wanted = {"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)}
+    write_table(tmp_path, "trip.txt", trip_table(wanted, lag=-0.2e-3), TRIP_COLUMNS)
+    post.trip(tmp_path)
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["hysteresis_440"]) == pytest.approx(38.0, abs=0.3)
+
+
+def test_trip_prints_signed_hysteresis(tmp_path, capsys):
+    # the 4.25 V output rises below where it falls: the hysteresis must come out negative
+    wanted = {"300": (3.012, 2.990), "425": (4.240, 4.262), "440": (4.421, 4.383)}
+    write_table(tmp_path, "trip.txt", trip_table(wanted, lag=0.0), TRIP_COLUMNS)
+    post.trip(tmp_path)
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["hysteresis_300"]) == pytest.approx(22.0, abs=0.3)
+    assert float(printed["hysteresis_425"]) == pytest.approx(-22.0, abs=0.3)
+    assert float(printed["centre_440"]) == pytest.approx(4.402, abs=1.1e-3)
+
+
+def test_trip_needs_the_cell_column(tmp_path):
+    table = trip_table({"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)})
+    write_table(tmp_path, "trip.txt", table, [name for name in TRIP_COLUMNS if name != "v(cell)"])
+    with pytest.raises(measure.MeasureError):
+        post.trip(tmp_path)
+
+
+def test_trips_fail_without_an_edge():
+    table = trip_table({"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)})
+    table["v(a440)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        post.trips(table, [])
 
 
 def test_clean_crossings_make_one_edge_each():
@@ -133,7 +166,7 @@ def test_trip_with_a_bounce_keeps_its_first_edge(tmp_path, capsys):
     post.trip(tmp_path)
     printed = printed_figures(capsys.readouterr().out)
     assert printed["edges_per_crossing"] == "2"
-    assert float(printed["hysteresis_425"]) == pytest.approx(38.0, abs=1.1)
+    assert float(printed["hysteresis_425"]) == pytest.approx(38.0, abs=0.3)
     assert float(printed["centre_425"]) == pytest.approx(4.251, abs=1.1e-3)
 
 
@@ -177,16 +210,23 @@ def test_step_edges_count_each_step_alone():
 
 
 def write_steps(folder, delays, bounce=None):
-    """Step files for every run and output; delays maps a mode to its (rising, falling) delay."""
-    for mode, (rising, falling) in delays.items():
-        for tag in post.OUTPUTS:
-            time, table = step_table(post.TARGETS[tag], 0.0, 0.0)
-            rises, falls = [0.2e-3 + rising], [0.6e-3 + falling]
-            if (mode, tag) == bounce:
-                falls, rises = falls + [0.3e-3], rises + [0.35e-3]
-            table[post.output(tag)] = logic(time, rises, falls)
-            write_table(folder, f"step_{mode}_{tag}.txt", table, ["time", "v(vdd)", "v(vbat)"]
-                        + [post.output(other) for other in post.OUTPUTS])
+    """A step file for every output, one slot a mode; delays maps a slot to its (rising, falling) delay."""
+    slot = 1e-3
+    time = np.linspace(0.0, 3 * slot, 300001)
+    for tag in post.OUTPUTS:
+        centre = post.TARGETS[tag]
+        up = (time % slot >= 0.2e-3) & (time % slot < 0.6e-3)
+        table = table_for(time, np.where(up, centre + 0.1, centre - 0.1), {})
+        rises, falls = [], []
+        for index, (rising, falling) in sorted(delays.items()):
+            rises.append(index * slot + 0.2e-3 + rising)
+            falls.append(index * slot + 0.6e-3 + falling)
+            if (index, tag) == bounce:
+                falls.append(index * slot + 0.3e-3)
+                rises.append(index * slot + 0.35e-3)
+        table[post.output(tag)] = logic(time, rises, falls)
+        write_table(folder, f"step_{tag}.txt", table, ["time", "v(vdd)", "v(vbat)"]
+                    + [post.output(other) for other in post.OUTPUTS])
 
 
 @pytest.mark.parametrize("fast, switched", [((3e-6, 5e-6), (8e-6, 4e-6)), ((8e-6, 4e-6), (3e-6, 5e-6))])
@@ -211,11 +251,17 @@ def test_step_counts_a_bounce_after_the_mode_change(tmp_path, capsys):
 
 def test_step_fails_on_a_missing_run_or_output(tmp_path):
     write_steps(tmp_path, {0: (30e-6, 20e-6), 1: (3e-6, 5e-6), 2: (8e-6, 4e-6)})
-    (tmp_path / "step_2_440.txt").unlink()
+    (tmp_path / "step_440.txt").unlink()
     assert post.main(["post.py", "step", str(tmp_path)]) == 1
     write_steps(tmp_path, {0: (30e-6, 20e-6), 1: (3e-6, 5e-6), 2: (8e-6, 4e-6)})
     time, table = step_table(4.25, 0.0, 0.0)
-    write_table(tmp_path, "step_1_425.txt", table, ["time", "v(vdd)", "v(vbat)", "v(a300)", "v(a440)"])
+    write_table(tmp_path, "step_425.txt", table, ["time", "v(vdd)", "v(vbat)", "v(a300)", "v(a440)"])
+    assert post.main(["post.py", "step", str(tmp_path)]) == 1
+
+
+def test_step_fails_on_a_missing_slot(tmp_path):
+    # a run that ended after two of its three slots gives no figure
+    write_steps(tmp_path, {0: (30e-6, 20e-6), 1: (3e-6, 5e-6)})
     assert post.main(["post.py", "step", str(tmp_path)]) == 1
 
 
@@ -415,16 +461,16 @@ def ramp_table(order_up, order_down, extra=()):
 
 def test_clean_ramp_has_no_miss():
     misses = []
-    post.check_ramp(ramp_table(["300", "425", "440"], ["440", "425", "300"]), 21e-3, misses)
+    post.check_ramp(ramp_table(["300", "425", "440"], ["440", "425", "300"]), 0.0, 21e-3, misses)
     assert misses == []
 
 
 def test_ramp_out_of_order_or_chattering_is_a_miss():
     misses = []
-    post.check_ramp(ramp_table(["425", "300", "440"], ["440", "425", "300"]), 21e-3, misses)
+    post.check_ramp(ramp_table(["425", "300", "440"], ["440", "425", "300"]), 0.0, 21e-3, misses)
     assert any("order" in miss for miss in misses)
     misses = []
-    post.check_ramp(ramp_table(["300", "425", "440"], ["440", "425", "300"], extra=["425"]), 21e-3, misses)
+    post.check_ramp(ramp_table(["300", "425", "440"], ["440", "425", "300"], extra=["425"]), 0.0, 21e-3, misses)
     assert any("a425" in miss for miss in misses)
 
 
@@ -442,6 +488,173 @@ def test_kick_is_measured_across_the_comparator_input():
     # a kick on the reference alone counts with its sign
     table["v(xdut.tap440)"] = post.RATIOS["440"] * table["v(vbat)"]
     assert post.kick_after(table, 11e-3, 200e-6) == pytest.approx(2e-3, rel=1e-3)
+
+
+FUNCTION_COLUMNS = ["time", "v(vdd)", "v(vbat)", "v(vref)", "v(xdut.ref425)", "v(xdut.ref440)"] + [
+    post.output(tag) for tag in post.OUTPUTS] + [post.tap(tag) for tag in post.OUTPUTS]
+
+
+def with_taps(table):
+    for tag in post.OUTPUTS:
+        table[post.tap(tag)] = post.RATIOS[tag] * table["v(vbat)"]
+    table["v(vref)"] = np.full_like(table["time"], 1.2)
+    table["v(xdut.ref425)"] = np.full_like(table["time"], 1.2)
+    table["v(xdut.ref440)"] = np.full_like(table["time"], 1.2)
+    return table
+
+
+def function_ramp(glitch_at=None):
+    """The function bench's ramp, 2.7 V held until SETTLED, to 4.7 V at RAMP_TURN and back."""
+    time = np.linspace(0.0, 53e-3, 53001)
+    turn = post.RAMP_TURN
+    vbat = np.interp(time, [0, post.SETTLED, turn, 2 * turn - post.SETTLED], [2.7, 2.7, 4.7, 2.7])
+    outputs = {}
+    for tag in post.OUTPUTS:
+        rise = post.SETTLED + (post.TARGETS[tag] + 0.01 - 2.7) / 100.0
+        fall = turn + (4.7 - post.TARGETS[tag] + 0.01) / 100.0
+        rises, falls = [rise], [fall]
+        if glitch_at is not None:
+            rises.insert(0, glitch_at)
+            falls.insert(0, glitch_at + 0.2e-3)
+        outputs[tag] = logic(time, rises, falls)
+    return with_taps(table_for(time, vbat, outputs))
+
+
+def function_edges(brown_out=("300", "425", "440"), drop_edge=None):
+    """The edges run: every output high at 4.40 V, low after the brown-out, ABOVE_3V00 up after the hot-plug."""
+    time = np.linspace(0.0, 17.5e-3, 175001)
+    vbat = np.interp(time, [0, 11e-3, 11.1e-3, post.BROWN_OUT, post.BROWN_OUT + 1e-7, post.DROP, post.DROP + 1e-7,
+                            post.HOT_PLUG, post.HOT_PLUG + 1e-7], [4.5, 4.5, 4.4, 4.4, 2.7, 2.7, 0, 0, 3.7])
+    outputs = {}
+    for tag in post.OUTPUTS:
+        rises = [1e-3]
+        falls = [post.BROWN_OUT + 5e-6] if tag in brown_out else [post.DROP + 5e-6]
+        if tag == "300":
+            rises.append(post.HOT_PLUG + 5e-6)
+        if tag == drop_edge:
+            rises.append(post.DROP + 0.5e-3)
+            falls.append(post.DROP + 0.6e-3)
+        outputs[tag] = logic(time, rises, falls)
+    return with_taps(table_for(time, vbat, outputs))
+
+
+def write_function(folder, ramps=None, edges=None):
+    for mode in ("slow", "fast"):
+        write_table(folder, f"func_ramp_{mode}.txt", (ramps or {}).get(mode, function_ramp()), FUNCTION_COLUMNS)
+    write_table(folder, "func_edges.txt", edges if edges is not None else function_edges(), FUNCTION_COLUMNS)
+
+
+def test_function_is_clean_and_ignores_the_start(tmp_path, capsys):
+    # an output that is wrong during start-up, before SETTLED, is not a ramp edge
+    write_function(tmp_path, ramps={"fast": function_ramp(glitch_at=1e-3)})
+    post.function(tmp_path)
+    assert printed_figures(capsys.readouterr().out)["clean"] == "1"
+
+
+def test_function_counts_an_extra_edge_on_the_ramp(tmp_path, capsys):
+    write_function(tmp_path, ramps={"slow": function_ramp(glitch_at=20e-3)})
+    post.function(tmp_path)
+    out = capsys.readouterr().out
+    assert printed_figures(out)["clean"] == "0"
+    assert "slow-mode ramp: a425 made 3 edges on the way up" in out
+
+
+@pytest.mark.parametrize("edges, words", [(function_edges(brown_out=("300", "425")), "a440 made edges [] on the brown-out"),
+                                          (function_edges(drop_edge="425"), "a425 made edges [1, -1] on the drop")])
+def test_function_judges_each_edge_alone(tmp_path, capsys, edges, words):
+    write_function(tmp_path, edges=edges)
+    post.function(tmp_path)
+    out = capsys.readouterr().out
+    assert printed_figures(out)["clean"] == "0"
+    assert words in out
+
+
+def test_function_fails_on_a_missing_run(tmp_path):
+    write_function(tmp_path)
+    (tmp_path / "func_edges.txt").unlink()
+    assert post.main(["post.py", "function", str(tmp_path)]) == 1
+
+
+def park_files(folder, trips, moved=None, offset=0.0, kick=0.0):
+    """A trips run with one slow ramp each way per threshold, and the parks of every output.
+
+    moved names an output that switches inside one park, offset shifts every park's pin, and
+    kick moves the parked input by that many volts for 0.1 ms after each SPEED change.
+    """
+    columns = ["time", "v(vdd)", "v(cell)", "v(vbat)"] + [post.output(tag) for tag in post.OUTPUTS]
+    points = [(0.0, 2.85), (post.SETTLED, 2.85)]
+    edges_at = {tag: ([], []) for tag in post.OUTPUTS}
+    for tag, target in post.TARGETS.items():
+        rising, falling = trips[tag]
+        for volts, speed in ((target - 0.006, 100.0), (target + 0.044, 3.5)):
+            points.append((points[-1][0] + abs(volts - points[-1][1]) / speed, volts))
+        edges_at[tag][0].append(points[-2][0] + (rising - (target - 0.006)) / 3.5)
+        for volts, speed in ((target + 0.006, 100.0), (target - 0.044, 3.5)):
+            points.append((points[-1][0] + abs(volts - points[-1][1]) / speed, volts))
+        edges_at[tag][1].append(points[-2][0] + (target + 0.006 - falling) / 3.5)
+    knots_t, knots_v = zip(*points)
+    time = np.linspace(0.0, knots_t[-1], 150001)
+    vbat = np.interp(time, knots_t, knots_v)
+    table = table_for(time, vbat, {tag: logic(time, *edges_at[tag]) for tag in post.OUTPUTS})
+    table["v(cell)"] = vbat
+    write_table(folder, "park_trips.txt", table, columns)
+    for tag in post.OUTPUTS:
+        targets = post.park_targets(trips[tag])
+        time = np.linspace(0.0, post.SETTLED + 4 * post.PARK, 300001)
+        vbat = np.zeros_like(time)
+        state = np.zeros_like(time)
+        for index, (where, _, level) in enumerate(post.PARK_CASES):
+            # the output takes its state during the move that starts each park
+            start = post.SETTLED + index * post.PARK
+            vbat[time >= start] = targets[where] + offset
+            state[time >= start + 0.5e-3] = level
+        vbat[time < post.SETTLED] = targets["centre"] - 0.06
+        outputs = {other: np.zeros_like(time) for other in post.OUTPUTS}
+        outputs[tag] = post_logic = VDD * state
+        if moved == tag:
+            jump = (time > post.SETTLED + 2.5e-3) & (time < post.SETTLED + 2.6e-3)
+            outputs[tag] = np.where(jump, VDD - post_logic, post_logic)
+        park = with_taps(table_for(time, vbat, outputs))
+        for index in range(len(post.PARK_CASES)):
+            for toggle in post.PARK_TOGGLES:
+                at = post.SETTLED + index * post.PARK + toggle
+                pulse = (time > at) & (time < at + 0.1e-3)
+                park[post.tap(tag)] = park[post.tap(tag)] + kick * pulse
+        write_table(folder, f"park_{tag}.txt", park, FUNCTION_COLUMNS)
+
+
+PARK_TRIPS = {"300": (3.012, 2.988), "425": (4.270, 4.232), "440": (4.421, 4.383)}
+
+
+def test_parks_are_clean_and_give_the_kick(tmp_path, capsys):
+    park_files(tmp_path, PARK_TRIPS, kick=0.8e-3)
+    post.parks(tmp_path)
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["clean"] == "1"
+    assert float(printed["speed_kick_mv"]) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_a_park_in_which_an_output_moves_is_a_miss(tmp_path, capsys):
+    park_files(tmp_path, PARK_TRIPS, moved="425")
+    post.parks(tmp_path)
+    out = capsys.readouterr().out
+    assert printed_figures(out)["clean"] == "0"
+    assert "a425 parked at the centre from below: a425 moved 2 times" in out
+
+
+def test_a_park_off_its_target_is_a_miss(tmp_path, capsys):
+    # the bench parked 2 mV away from where its own trips say, as a failed measure would
+    park_files(tmp_path, PARK_TRIPS, offset=2e-3)
+    post.parks(tmp_path)
+    out = capsys.readouterr().out
+    assert printed_figures(out)["clean"] == "0"
+    assert "a300 parked at the rising trip from below: the pin is at 3.0090 V, not 3.0070 V" in out
+
+
+def test_parks_fail_on_a_missing_run(tmp_path):
+    park_files(tmp_path, PARK_TRIPS)
+    (tmp_path / "park_440.txt").unlink()
+    assert post.main(["post.py", "parks", str(tmp_path)]) == 1
 
 
 def test_main_needs_a_folder(monkeypatch):

@@ -137,9 +137,13 @@ datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file,
 and `cells/monitor.sp` connects them. The testbenches in `benches/` are plain
 ngspice decks of the whole monitor, and `foycell_window/post.py` turns what
-they write into figures. The noise and model benches are Python command
-benches (`foycell_window/noise.py`, `foycell_window/model_bench.py`) that write
-and run their own decks. The usual commands:
+they write into figures. Every transient bench starts the monitor as the chip
+does, with VDD, VREF and EN at 0 V at t = 0 (`benches/start.inc`), and holds the
+cell still for 12 ms, until the outputs are valid and the taps have settled,
+before its stimulus. No bench asks ngspice for the running monitor's operating
+point. The noise and model benches are Python command benches
+(`foycell_window/noise.py`, `foycell_window/model_bench.py`) that write and run
+their own decks, from DC sweeps and starting guesses. The usual commands:
 
 ```
 make layout     # the bank's GDS
