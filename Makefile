@@ -38,7 +38,13 @@ signoff:
 	  test "$$(cat build/$$name.signoff.status)" = 0 || status=1; \
 	done; exit $$status
 
-check: test pending layout signoff
+# the unit tests run beside the sign-off, on one core of the eight it keeps busy
+check: pending layout
+	@mkdir -p build
+	@( $(PYTHON) -m pytest -q tests > build/test.log 2>&1; echo $$? > build/test.status ) & \
+	$(MAKE) --no-print-directory signoff; status=$$?; wait; \
+	echo "== unit tests"; cat build/test.log; \
+	test "$$(cat build/test.status)" = 0 || status=1; exit $$status
 
 # the shorter benches at every crossing of benches/crossings.toml, outside CI
 crossings: layout

@@ -20,7 +20,7 @@ vpin pinsrc 0 pwl(0 4.5 11m 4.5 11.1m 4.4 12.5m 4.4 12.5001m 2.7 13.5m 2.7 13.50
 + 16.5m 0 16.5001m 3.7 17.5m 3.7)
 rpin pinsrc vbat {rpin}
 
-* Steps up to 10 us (5 us for the edges), with the trip benches' truncation-error limit
+* Steps up to 20 us (5 us for the edges), with the trip benches' truncation-error limit
 .options trtol=1 klu
 
 .include $ROOT/benches/fixture.inc
@@ -34,11 +34,11 @@ set wr_vecnames
 * ramps 2.7 to 4.7 V and back, slow then fast mode
 alterparam spd=0
 reset
-tran 1u 53m 0 10u
+tran 1u 53m 0 20u
 wrdata func_ramp_slow.txt $keep
 alterparam spd=1
 reset
-tran 1u 53m 0 10u
+tran 1u 53m 0 20u
 wrdata func_ramp_fast.txt $keep
 
 * fast-mode brown-out and hot-plug, each output judged by its edges after the step

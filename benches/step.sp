@@ -4,14 +4,13 @@
 
 .include $ROOT/benches/start.inc
 
-* SPEED through its source impedance, one slot a mode after the taps have settled:
-* low (slow mode), high (fast mode), then low but raised 5 us before each pin step
-* and lowered 100 us after the first, so that each step meets a fast-mode tail that
-* was switched in 5 us earlier
-.param s1={settle+slot} s2={settle+2*slot}
-vspeed spsrc 0 pwl(0 0 {s1} 0 {s1+100n} {vdd} {s2} {vdd} {s2+100n} 0
-+ {s2+at-5u} 0 {s2+at-5u+100n} {vdd} {s2+at+0.1m} {vdd} {s2+at+0.1m+100n} 0
-+ {s2+at+hold-5u} 0 {s2+at+hold-5u+100n} {vdd})
+* SPEED through its source impedance, one slot a mode after the taps have settled: low
+* (slow mode since power-up), then low but raised 5 us before each pin step and lowered
+* 100 us after the first, so that each step meets a fast-mode tail that was switched in
+* 5 us earlier, and high (fast mode) from the second step of that slot on
+.param s1={settle+slot}
+vspeed spsrc 0 pwl(0 0 {s1+at-5u} 0 {s1+at-5u+100n} {vdd} {s1+at+0.1m} {vdd} {s1+at+0.1m+100n} 0
++ {s1+at+hold-5u} 0 {s1+at+hold-5u+100n} {vdd})
 rspeed spsrc speed 1k
 
 * pin 100 mV below the centre through 100 ohm, stepped 200 mV up and back in each slot

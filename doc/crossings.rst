@@ -189,6 +189,13 @@ supply ramp or on EN, and at 0 °C the leakage that would lift node dead did not
 restart the loop within the 1.6 ms run. This case is listed in
 ``signoff/pending``.
 
+With every bench starting the monitor from VDD at 0 V (commit be8cb80), the
+step bench at fs_cold gave 72.32 us in slow mode and 7.397 us in fast mode
+(76.93 and 7.771 us at 3.6 V), with one edge per step, and the function bench
+at sf_cold ran clean, with 0.04756 mV of kick at a transition. Neither case is
+open any more. The other crossing tables on this page are from the benches
+before that change.
+
 Of the other figures, none misses its limit. The slow-mode delay at slow_high (ss, 3.6 V,
 0 °C) comes within 2.5 us of its 100 us limit, closer than at the slow corner
 itself (90.0 us), because the wiring of the drawn bank slows every latch (see

@@ -459,7 +459,8 @@ single-rate benches. The step and parks benches stopped at their first SPEED
 edge with 1e-17 C, in the internal node of the REF440 filter's rhigh resistor
 (tt), and take 1e-14 C and 20 us steps too. At 1e-17 C, 10 us steps did not
 help, and 1 us SPEED edges let the step runs pass with 2.5 times the time
-points. The function bench keeps 1e-17 C and takes 10 us steps on its ramps.
+points. The function bench keeps 1e-17 C, with which it ran at tt, slow, fast and
+sf_cold with 20 us steps on its ramps.
 
 **A ``.param`` named m broke ``save $keep``.** In the parks bench the
 ``save`` of a list held in a control variable gave "no data saved" as long as

@@ -108,8 +108,9 @@ def ladder(run, header, netlist, root, folder):
 def bank_deck(header, netlist, root, lad, spd, name, pins, tstop, step, options="klu"):
     """A bank run whose pin-referred input u(t) = pins (time, volts from each threshold).
 
-    The ramps take 50 us steps with trtol 1, as the trip benches do; the steps keep the
-    default trtol, which gave the same delays within 0.2 % in half the time at tt.
+    The ramps take 50 us steps with trtol 1, as the trip benches' slow mode does; the steps
+    keep the default trtol, which gave the same delays within 0.2 % in half the time at tt,
+    and ngspice's default charge tolerance, as the step bench does.
     """
     lines = [f"* foycell-window model bench: bank, {name}", f".include {header}", f".include {netlist}",
              f".param spd={spd}"]
@@ -210,7 +211,7 @@ def bank(run, header, netlist, root, folder, lad, mode):
             points += [(start, STEP_FROM), (start + 100e-9, stop), (start + hold, stop), (start + hold + 100e-9, STEP_FROM)]
         pins[channel] = points
     deck = bank_deck(header, netlist, root, lad, MODES[mode], f"steps_{mode}", pins, times[-1] + 1.5 * hold,
-                     STEP_MAX[mode])
+                     STEP_MAX[mode], options="chgtol=1e-14 klu")
     run(deck, folder, f"steps_{mode}")
     table = load_wrdata(folder / f"steps_{mode}.txt")
     delays = {channel: step_delays(table, channel, times) for channel in CHANNELS}

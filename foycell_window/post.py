@@ -340,7 +340,7 @@ def step_edges(table, tag):
 
 
 # the step bench's slots, in the order of each run
-STEP_SLOTS = (("slow", "slow mode"), ("fast", "fast mode"), ("fast", "fast mode 5 us after SPEED rises"))
+STEP_SLOTS = (("slow", "slow mode"), ("fast", "fast mode 5 us after SPEED rises"), ("fast", "fast mode"))
 
 
 def step(folder):

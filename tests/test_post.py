@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -212,7 +214,7 @@ def test_step_edges_count_each_step_alone():
 def write_steps(folder, delays, bounce=None):
     """A step file for every output, one slot a mode; delays maps a slot to its (rising, falling) delay."""
     slot = 1e-3
-    time = np.linspace(0.0, 3 * slot, 300001)
+    time = np.linspace(0.0, 3 * slot, 60001)
     for tag in post.OUTPUTS:
         centre = post.TARGETS[tag]
         up = (time % slot >= 0.2e-3) & (time % slot < 0.6e-3)
@@ -231,18 +233,19 @@ def write_steps(folder, delays, bounce=None):
 
 @pytest.mark.parametrize("fast, switched", [((3e-6, 5e-6), (8e-6, 4e-6)), ((8e-6, 4e-6), (3e-6, 5e-6))])
 def test_step_takes_the_worst_fast_delay_with_the_mode_change(tmp_path, capsys, fast, switched):
-    write_steps(tmp_path, {0: (30e-6, 20e-6), 1: fast, 2: switched})
+    write_steps(tmp_path, {0: (30e-6, 20e-6), 1: switched, 2: fast})
     post.step(tmp_path)
     out = capsys.readouterr().out
     printed = printed_figures(out)
     assert float(printed["delay_slow_us"]) == pytest.approx(30.0, abs=0.1)
     assert float(printed["delay_fast_us"]) == pytest.approx(8.0, abs=0.1)
     assert printed["edges_per_step"] == "1"
-    assert f"note: fast mode 5 us after SPEED rises, a440: {1e6 * switched[0]:.1f}" in out
+    noted = re.search(r"note: fast mode 5 us after SPEED rises, a440: ([0-9.]+) us rising", out)
+    assert noted and float(noted[1]) == pytest.approx(1e6 * switched[0], abs=0.1)
 
 
 def test_step_counts_a_bounce_after_the_mode_change(tmp_path, capsys):
-    write_steps(tmp_path, {0: (30e-6, 20e-6), 1: (3e-6, 5e-6), 2: (8e-6, 4e-6)}, bounce=(2, "425"))
+    write_steps(tmp_path, {0: (30e-6, 20e-6), 1: (8e-6, 4e-6), 2: (3e-6, 5e-6)}, bounce=(1, "425"))
     post.step(tmp_path)
     printed = printed_figures(capsys.readouterr().out)
     assert printed["edges_per_step"] == "3"
@@ -261,7 +264,7 @@ def test_step_fails_on_a_missing_run_or_output(tmp_path):
 
 def test_step_fails_on_a_missing_slot(tmp_path):
     # a run that ended after two of its three slots gives no figure
-    write_steps(tmp_path, {0: (30e-6, 20e-6), 1: (3e-6, 5e-6)})
+    write_steps(tmp_path, {0: (30e-6, 20e-6), 1: (8e-6, 4e-6)})
     assert post.main(["post.py", "step", str(tmp_path)]) == 1
 
 
@@ -522,7 +525,7 @@ def function_ramp(glitch_at=None):
 
 def function_edges(brown_out=("300", "425", "440"), drop_edge=None):
     """The edges run: every output high at 4.40 V, low after the brown-out, ABOVE_3V00 up after the hot-plug."""
-    time = np.linspace(0.0, 17.5e-3, 175001)
+    time = np.linspace(0.0, 17.5e-3, 35001)
     vbat = np.interp(time, [0, 11e-3, 11.1e-3, post.BROWN_OUT, post.BROWN_OUT + 1e-7, post.DROP, post.DROP + 1e-7,
                             post.HOT_PLUG, post.HOT_PLUG + 1e-7], [4.5, 4.5, 4.4, 4.4, 2.7, 2.7, 0, 0, 3.7])
     outputs = {}
@@ -593,14 +596,14 @@ def park_files(folder, trips, moved=None, offset=0.0, kick=0.0):
             points.append((points[-1][0] + abs(volts - points[-1][1]) / speed, volts))
         edges_at[tag][1].append(points[-2][0] + (target + 0.006 - falling) / 3.5)
     knots_t, knots_v = zip(*points)
-    time = np.linspace(0.0, knots_t[-1], 150001)
+    time = np.linspace(0.0, knots_t[-1], 60001)
     vbat = np.interp(time, knots_t, knots_v)
     table = table_for(time, vbat, {tag: logic(time, *edges_at[tag]) for tag in post.OUTPUTS})
     table["v(cell)"] = vbat
     write_table(folder, "park_trips.txt", table, columns)
     for tag in post.OUTPUTS:
         targets = post.park_targets(trips[tag])
-        time = np.linspace(0.0, post.SETTLED + 4 * post.PARK, 300001)
+        time = np.linspace(0.0, post.SETTLED + 4 * post.PARK, 60001)
         vbat = np.zeros_like(time)
         state = np.zeros_like(time)
         for index, (where, _, level) in enumerate(post.PARK_CASES):

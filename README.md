@@ -148,7 +148,7 @@ their own decks, from DC sweeps and starting guesses. The usual commands:
 ```
 make layout     # the bank's GDS
 make sim        # every bench once at the typical corner, without mismatch
-make check      # unit tests, the open items, the layout, then the whole sign-off
+make check      # the open items, the layout, then the unit tests beside the whole sign-off
 make crossings  # the shorter benches at the twelve corner crossings, outside CI
 make plots      # the datasheet's typical curves, outside CI
 ```
