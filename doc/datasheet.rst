@@ -114,16 +114,22 @@ and for the window centres over the mean ± 3 sigma of 30 fixed-seed mismatch
 samples at each corner; typ is the tt run without mismatch. The last column
 names the row of ``signoff/monitor.limits.toml`` or the bench and figure.
 Supply current is taken at 3.3 V and 27 °C at every corner, and the pin current
-at 70 °C.
+at 70 °C. The hysteresis is the standing hysteresis that a creeping cell sees:
+the trip benches pass each threshold up at two rates (4 and 8 mV/ms in slow
+mode, 7 and 14 mV/ms in fast mode) and remove the ramp's lag. The lag grows
+more slowly than the rate, so about 2 to 3 mV of it remains in slow mode (the
+DC trips of the noise bench give 25.2 mV at 3.00 V at tt, against 28.2 mV
+here).
 
 .. include:: characteristics.rst
 
 The hysteresis depends on the load ratio alpha (1 % of alpha moves it by
 about 6.5 %), so its spread over mismatch matters as much as its corners.
-Over the 30 mismatch samples at tt it ran from 26.8 to 31.8 mV (3.00 V), 35.3
-to 44.7 mV (4.25 V) and 34.5 to 47.0 mV (4.40 V) in slow mode, and from 26.8
-to 29.4, 37.1 to 41.7 and 37.1 to 43.6 mV in fast mode (the trip_slow and
-trip_fast runs of ``make plots``), with one sigma of 0.8 to 3.2 mV.
+Over the 30 mismatch samples at tt it ran from 26.0 to 31.0 mV (3.00 V), 34.5
+to 43.8 mV (4.25 V) and 33.4 to 46.0 mV (4.40 V) in slow mode, and from 26.8
+to 29.3, 37.4 to 41.8 and 37.0 to 43.6 mV in fast mode (the sampled trip_slow
+and trip_fast runs of the sign-off run named above), with one sigma of 0.75 to
+3.1 mV.
 
 Typical curves
 --------------
@@ -134,7 +140,10 @@ curve sweeps it), on the extracted bank with the ladder and the bias block as
 schematics, and then draws the PNGs with ``foycell_window/plots.py``. The
 PNGs here were made at commit c71c3a2, before the trip ramps were shortened to
 start 6 mV before each threshold and the model's bank ramps were narrowed;
-those changes moved no trip by more than 0.03 mV at tt.
+those changes moved no trip by more than 0.03 mV at tt. They also predate the
+benches that start the monitor from VDD at 0 V and the standing hysteresis, so
+their hysteresis is the 2 mV/ms ramp's, about 1 mV wider at tt than the table
+above. They were not made again.
 
 .. figure:: plots/trips_temperature.png
 
@@ -210,11 +219,11 @@ repairs are described in the design notes. Until it is mended, the charger
 must hold off for the settling time above.
 
 **Choosing SPEED.** Slow mode draws at most 0.36 uA and answers a ±100 mV step
-within 90 us at worst; fast mode draws at most 2.8 uA and answers
-within 9.2 us. SPEED may change at any time: a change moves a parked
-comparator's input by 1.26 mV at most (function), far inside the hysteresis,
-and no output moves. A step applied 5 us after SPEED rises meets the fast-mode
-delay.
+within 95 us at worst (ss, 3.6 V, 0 °C); fast mode draws at most 2.8 uA and
+answers within 9.5 us there. SPEED may change at any time: a change moves a
+parked comparator's input by 1.26 mV at most (parks bench), far inside the
+hysteresis, and no output moves. A step applied 5 us after SPEED rises meets
+the fast-mode delay.
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
 with VDD and EN at 0 V and the cell at 4.4 V every output stays at 0 V
@@ -238,6 +247,5 @@ The pins bench has no row, so ``signoff run`` does not run it; its figures
 above come from ``signoff sim signoff/monitor.toml pins --corner tt,slow,fast``
 (the ``make plots`` run). Every figure not yet met is listed in
 ``signoff/pending``. At the time of this
-datasheet these are the start-up row, the function bench's operating point at
-the sf_cold crossing and the step bench's at fs_cold (see
-``doc/crossings.rst``), and the fourth threshold at 2.0 V, which is later work.
+datasheet these are the start-up row and the fourth threshold at 2.0 V with its
+four rows, which is later work.

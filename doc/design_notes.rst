@@ -408,9 +408,26 @@ mostly at the VDD and EN edges, and gentler edges (100 us ramps) saved no more
 than 400. The pairs' start-up charge leaves TAP300 15 mV high at the pin 1 ms
 after EN, 1.4 mV at 6 ms and 0.14 mV at 12 ms (trip bench at tt), so every bench
 holds the cell still for 12 ms before its stimulus. The ``optran`` line is gone
-from ``signoff/monitor.toml``. The stability and noise benches keep their
-starting guesses and DC points, and the model bench's bank runs keep theirs,
-which converged without the fallback at tt, slow and fast.
+from ``signoff/monitor.toml``. Without it the stability bench and the model
+bench's bank runs lost their operating points at the slow corner (gmin and
+source stepping failed), so each now gets a starting guess for every latch and
+for node x of every output stage, and converges directly at tt, slow and fast.
+The noise bench keeps its own sweeps and starting guesses.
+
+**The physical start moved the figures little, and the step delays by up to 2 %.**
+At tt, against the old benches with their ``optran`` points, every trip centre
+stayed within 0.1 mV, the supply currents came to 0.2679 and 2.0708 uA
+(0.2679 and 2.0705 before), the pin current to 65.268 nA (65.269), the bias
+loop gain to -9.6434 dB (the same), the kick at a transition to 0.07287 mV
+(0.07288) and the SPEED kick to 0.8559 mV (0.8552). The step delays came out
+1.1 % shorter in slow mode (65.27 against 65.99 us) and 2.0 % shorter 5 us
+after SPEED rises (6.884 against 7.025 us). The old runs started from a DC
+point of steady slow mode, in which the fast-mode units' common source has
+floated up, and the new ones step 13 and 15 ms after power-up. A first order of
+the step bench's slots, which stepped in slow mode 1 ms after a fast-mode slot,
+gave 2.7 % less, because the fast-mode units still conduct for a while after
+SPEED falls, so slow mode now comes first. The hysteresis rows changed by
+design (below).
 
 **The physical start made the function bench a few long runs.** Its 22 runs,
 each with its own operating point and 10 of them through ``optran``, took

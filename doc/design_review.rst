@@ -8,7 +8,8 @@ after it, with the layout's. Each finding names the run that covers it and how
 that run stands. The figures of the first twelve rows are from ``signoff run
 signoff/monitor.toml`` on the schematic (commit 5bd4ffd). The rows after them
 are from the same command with the extracted bank, as ``.ci/run`` ran it on
-commit af29e5c, and the README lists every row of that run.
+commit af29e5c, and the last seven rows, from the second review of the plan,
+as it ran on commit 1b18233, whose every row the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -174,16 +175,17 @@ commit af29e5c, and the README lists every row of that run.
        them with real edges, then holds the cell for 12 ms before its
        stimulus. The ``optran`` line is gone. The stability bench and the
        model bench's bank runs get a starting guess for every latch and node x.
-     - Every bench at tt, slow and fast. The function bench at sf_cold and the
-       step bench at fs_cold now run (``doc/crossings.rst``).
+     - Every bench at tt, slow and fast, none through the fallback. The
+       function bench at sf_cold and the step bench at fs_cold now run
+       (``doc/crossings.rst``).
    * - The extracted bank is 3 to 4 times slower than its schematic, and the
        slow-mode delay was judged at ss, 3.0 V, 0 °C, where ss, 3.6 V, 0 °C
        is worse.
      - serious
      - The delay rows are also judged at ss, 3.6 V, 0 °C. The bank's wiring
        is not redrawn yet.
-     - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met (see the
-       README), with little margin in slow mode. The rewiring is open.
+     - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met, 94.98
+       and 9.472 us, with 5 us of margin in slow mode. The rewiring is open.
    * - A large pin move leaves TAP300 13 mV off at the pin for 100 us, so a
        brown-out landing 10 mV past the 3.00 V trip is seen 0.5 ms late.
      - serious
@@ -194,13 +196,15 @@ commit af29e5c, and the README lists every row of that run.
      - minor
      - The physical start, a function bench of three runs, trip benches with
        nine latch flips a run, and a start-up fault aimed at the supply bench.
-     - The time of ``.ci/run`` on 8 cores, in the README.
+     - The time of ``.ci/run``, in the README: 24.4 minutes and 151 CPU-minutes
+       on 8 cores with three channels, against 200 for four. Open until the
+       fourth channel is in and the run pinned to two cores is recorded.
    * - The supply bench can pass with the reference dead.
      - minor
      - It reads the voltage across the bias loop's resistor and gives no
        figure below 5 mV.
      - ``supply_slow`` and ``supply_fast``; the planted start-up fault now
-       aims at ``supply_slow``.
+       aims at ``supply_slow`` and was caught.
    * - A SPEED-toggle park can sit past the trip of the mode it enters.
      - minor
      - Not mended yet: the parks bench still parks against the fast-mode trips
@@ -211,4 +215,4 @@ commit af29e5c, and the README lists every row of that run.
      - minor
      - The trip benches pass each band up at two rates and take the standing
        trips from them. What lag remains is in the design notes.
-     - ``hysteresis_*`` rows at every corner.
+     - ``hysteresis_*`` rows at every corner. Met, 25.67 to 45.83 mV.

@@ -61,7 +61,7 @@ def trip_table(trips, bounces=None, lag=0.5e-3, rates=(6.0, 12.0)):
         go(target + 0.05, rates[1])
         edges_at[tag][0].append(points[-2][0] + (rising + rates[1] * lag - (target - 0.05)) / rates[1])
     knots_t, knots_v = zip(*points)
-    time = np.linspace(0.0, knots_t[-1], 200001)
+    time = np.linspace(0.0, knots_t[-1], 40001)
     vbat = np.interp(time, knots_t, knots_v)
     outputs = {}
     for tag in post.OUTPUTS:

@@ -82,51 +82,64 @@ ladder's Thevenin impedance.
 ## Results
 
 Every figure below comes from `signoff run signoff/monitor.toml` as `.ci/run`
-ran it on a clean clone of commit af29e5c. Each row except the two model rows
-is measured on the whole monitor with the bank as extracted from its layout
-(capacitance only) and the ladder and the bias block as schematics with their
-estimated wire loads, which signoff's status words call "the schematic"; the
-hour-ramp and agreement rows are figures of the Python model, fitted by the
-model bench at the same corner. The run covers the tt, slow (ss, 3.0 V, 0 °C,
-wcs) and fast (ff, 3.6 V, 70 °C, bcs) corners, and the centre and edge rows add
-30 fixed-seed mismatch samples at each corner, the centres taken as the mean
-± 3 sigma. The noise is a .noise estimate 1 mV inside each trip in both latch
-states. The verdicts were SIGNOFF PASS for the bank and SIGNOFF OPEN for the
-monitor, whose start-up row is missed at every corner and listed in
+ran it on a clean clone of commit 1b18233 beside a copy of `shared/`, with an
+empty HOME. Each row except the two model rows is measured on the whole monitor
+with the bank as extracted from its layout (capacitance only) and the ladder and
+the bias block as schematics with their estimated wire loads, which signoff's
+status words call "the schematic"; the hour-ramp and agreement rows are figures
+of the Python model, fitted by the model bench at the same corner. The run
+covers the tt, slow (ss, 3.0 V, 0 °C, wcs) and fast (ff, 3.6 V, 70 °C, bcs)
+corners, the delay rows also at ss, 3.6 V, 0 °C, and the centre and edge rows
+add 30 fixed-seed mismatch samples at each corner, the centres taken as the
+mean ± 3 sigma. Every transient bench starts the monitor from VDD at 0 V. The
+hysteresis is the standing hysteresis from ramps at two rates, and the noise a
+.noise estimate 1 mV inside each trip in both latch states. The verdicts were
+SIGNOFF PASS for the bank and SIGNOFF OPEN for the monitor, whose start-up row
+and four 2.00 V rows (that threshold is not built yet) are missed and listed in
 `signoff/pending`. The three planted monitor faults and the layout fault were
-caught. The whole `.ci/run` took 34.3 minutes on 8 cores (the monitor's
-benches 1546 s and its faults 447 s), over the 30 minutes that CI aims at. The
-datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
+caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
+
+| Run of `.ci/run` | Wall time | User CPU time |
+|---|---|---|
+| 8 cores, commit 1b18233 | 24.4 min (monitor rows 18.0 min, its faults 6.3 min) | 151 min |
+| 8 cores, commit be8cb80 (function ramps at 10 us steps, tests before the sign-off) | 32.0 min | 180 min |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status (signoff's words; the bank is extracted) |
 |---|---|---|---|---|---|---|---|
 | One clean thermometer transition per threshold, ramp up and down, both modes (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | One clean thermometer transition per threshold, ramp up and down, both modes | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.9901 | V | slow, 3sigma of 30 samples | 2.9901 | 3.0068 | met on the schematic |
-| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2625 | V | fast, 3sigma of 30 samples | 4.2379 | 4.2625 | met on the schematic |
+| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.99 | V | slow, 3sigma of 30 samples | 2.99 | 3.0068 | met on the schematic |
+| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2624 | V | fast, 3sigma of 30 samples | 4.2379 | 4.2624 | met on the schematic |
 | Window centre, 4.40 V threshold, slow mode | at least 4.365, at most 4.435 | 4.3861 | V | slow, 3sigma of 30 samples | 4.3861 | 4.4119 | met on the schematic |
-| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9905 | V | fast, 3sigma of 30 samples | 2.9905 | 3.0068 | met on the schematic |
-| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.2626 | V | fast, 3sigma of 30 samples | 4.2379 | 4.2626 | met on the schematic |
-| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.3876 | V | slow, 3sigma of 30 samples | 4.3876 | 4.4112 | met on the schematic |
-| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 28.206 | mV | slow | 28.206 | 31.066 | met on the schematic |
-| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 43.368 | mV | fast | 38.683 | 43.368 | met on the schematic |
-| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 44.831 | mV | fast | 39.927 | 44.831 | met on the schematic |
-| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 26.066 | mV | slow | 26.066 | 31.643 | met on the schematic |
-| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 44.652 | mV | fast | 36.518 | 44.652 | met on the schematic |
-| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 46.196 | mV | fast | 37.785 | 46.196 | met on the schematic |
+| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9905 | V | slow, 3sigma of 30 samples | 2.9905 | 3.0068 | met on the schematic |
+| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.2626 | V | fast, 3sigma of 30 samples | 4.238 | 4.2626 | met on the schematic |
+| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.3876 | V | slow, 3sigma of 30 samples | 4.3876 | 4.4113 | met on the schematic |
+| Window centre, 2.00 V threshold, slow mode | at least 1.965, at most 2.035 |  | V |  |  |  | not measured |
+| Window centre, 2.00 V threshold, fast mode | at least 1.965, at most 2.035 |  | V |  |  |  | not measured |
+| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 27.051 | mV | slow | 27.051 | 30.408 | met on the schematic |
+| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 42.565 | mV | fast | 37.534 | 42.565 | met on the schematic |
+| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 44.017 | mV | fast | 38.663 | 44.017 | met on the schematic |
+| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 25.672 | mV | slow | 25.672 | 31.445 | met on the schematic |
+| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 44.361 | mV | fast | 36.552 | 44.361 | met on the schematic |
+| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 45.83 | mV | fast | 37.668 | 45.83 | met on the schematic |
+| Hysteresis, 2.00 V threshold, slow mode | at least 15, at most 60 |  | mV |  |  |  | not measured |
+| Hysteresis, 2.00 V threshold, fast mode | at least 15, at most 60 |  | mV |  |  |  | not measured |
 | Battery-referred rms noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | at most 2 | 0.39575 | mV | slow | 0.33091 | 0.39575 | met on the schematic |
 | Battery-referred rms noise, stretch | at most 1 | 0.39575 | mV | slow | 0.33091 | 0.39575 | met on the schematic (stretch) |
-| Delay, +-100 mV battery step, fast mode | at most 20 | 9.1704 | us | slow | 4.8547 | 9.1704 | met on the schematic |
-| Delay, +-100 mV battery step, slow mode | at most 100 | 89.96 | us | slow | 41.031 | 89.96 | met on the schematic |
-| Delay, fast mode, stretch | at most 10 | 9.1704 | us | slow | 4.8547 | 9.1704 | met on the schematic (stretch) |
-| Supply current, slow mode, 3.3 V, 27 C | at most 1 | 0.36029 | uA | fast temp=27 vdd=3.3 | 0.21302 | 0.36029 | met on the schematic |
-| Supply current, fast mode, 3.3 V, 27 C | at most 12 | 2.7839 | uA | fast temp=27 vdd=3.3 | 1.6465 | 2.7839 | met on the schematic |
+| Delay, +-100 mV battery step, fast mode | at most 20 | 9.0149 | us | slow | 4.8291 | 9.0149 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode | at most 100 | 89.241 | us | slow | 40.958 | 89.241 | met on the schematic |
+| Delay, fast mode, stretch | at most 10 | 9.0149 | us | slow | 4.8291 | 9.0149 | met on the schematic (stretch) |
+| Delay, +-100 mV battery step, fast mode, ss, 3.6 V, 0 C | at most 20 | 9.4718 | us | slow vdd=3.6 | 9.4718 | 9.4718 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode, ss, 3.6 V, 0 C | at most 100 | 94.982 | us | slow vdd=3.6 | 94.982 | 94.982 | met on the schematic |
+| Supply current, slow mode, 3.3 V, 27 C | at most 1 | 0.3603 | uA | fast temp=27 vdd=3.3 | 0.21307 | 0.3603 | met on the schematic |
+| Supply current, fast mode, 3.3 V, 27 C | at most 12 | 2.7841 | uA | fast temp=27 vdd=3.3 | 1.6468 | 2.7841 | met on the schematic |
 | Battery-pin current at 4.4 V, 70 C, fast resistor corner | at most 100 | 87.019 | nA | fast temp=70 | 87.019 | 87.019 | met on the schematic |
 | Supply or enable rising to a running reference and valid outputs | at most 500 | 806.41 | us | fast | 749.95 | 806.41 | missed on the schematic |
 | Peak loop gain of the self-biased reference loop | at most -3 | -9.6153 | dB | fast | -9.663 | -9.6153 | met on the schematic |
 | Output transitions per threshold crossing, one-hour 5 mV/min ramp with noise (model) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model trip centres against the transistors | at most 5 | 0.0505 | mV | slow | 0.0112 | 0.0505 | met on the schematic |
-| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 1.263 | mV | fast | 0.5541 | 1.263 | met on the schematic |
+| Model trip centres against the transistors | at most 5 | 0.1158 | mV | slow | 0.0296 | 0.1158 | met on the schematic |
+| No output moves when SPEED changes with the cell parked in a window or 5 mV inside a trip | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 1.263 | mV | fast | 0.5552 | 1.263 | met on the schematic |
 | Most edges of one output on one slow crossing of its threshold, slow mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Most edges of one output on one slow crossing of its threshold, fast mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Most edges of one output after one +-100 mV pin step, both modes and 5 us after SPEED rises | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -183,10 +196,12 @@ and application notes.
 `signoff/pending` lists every figure not met yet and every part of the
 specification not built yet. Today that is the start-up row (outputs go to the
 wrong level for up to a few hundred microseconds after power-up, EN or a late
-VREF; three recorded repairs failed), the function bench's operating point at
-the sf, 3.0 V, 0 °C crossing, the step bench's at fs, 3.0 V, 0 °C, and the
-fourth threshold. CI takes 34 minutes, over its 30-minute aim. The corner
-crossings are in `doc/crossings.rst`. The design notes (`doc/design_notes.rst`)
-keep each design failure met so far, and the design review
-(`doc/design_review.rst`) keeps the faults found in the plan and in later
-reviews with the runs that cover them.
+VREF; three recorded repairs failed) and the fourth threshold with its four
+rows. Beyond the rows, the drawn bank is still 3 to 4 times slower than its
+schematic (its wiring puts about 200 fF on each latch node), so the slow-mode
+delay at ss, 3.6 V, 0 °C has 5 us of margin; a large pin move leaves TAP300
+off for milliseconds; and the SPEED-toggle parks sit against the fast-mode
+trips rather than those of the mode being entered. The corner crossings are in
+`doc/crossings.rst`. The design notes (`doc/design_notes.rst`) keep each design
+failure met so far, and the design review (`doc/design_review.rst`) keeps the
+faults found in the plan and in later reviews with the runs that cover them.
