@@ -77,13 +77,12 @@ every crossing, as in CI, so those figures follow process and passives only.
 Results
 -------
 
-The figures below are what ``make crossings`` printed on the drawn bank, on
-the final circuit. The battery, stability, supply and noise benches ran at all
-twelve crossings in one run. The step bench ran at eight of them in that run
-and at the other four (fast_cold_low, sf_hot, fs_cold, fs_hot) in a second
-one, and the startup and trip_slow benches ran at all twelve in a third, with
-the trip ramps' near side at 12 mV and KLU. Every step run that gave figures
-counted exactly one output edge per step.
+The figures below are what ``make crossings`` printed on the drawn bank, at
+commit 1b18233, with every bench starting the monitor from VDD at 0 V and the
+trip bench giving the standing hysteresis. All seven benches ran at all twelve
+crossings in one run, and every step run counted exactly one output edge per
+step. The noise is the bench's figure 1 mV inside each trip, in both latch
+states, with every state held.
 
 .. list-table::
    :header-rows: 1
@@ -96,77 +95,77 @@ counted exactly one output edge per step.
      - Battery current (nA)
      - Delay, slow / fast mode (us)
    * - slow_hot
-     - 0.4259
+     - 0.4139
      - -9.641
-     - 0.2130 / 1.647
+     - 0.2131 / 1.647
      - 52.22
-     - 67.84 / 7.395
+     - 67.39 / 7.282
    * - slow_high
-     - 0.4047
+     - 0.3929
      - -9.724
-     - 0.2130 / 1.647
+     - 0.2131 / 1.647
      - 52.22
-     - 97.57 / 9.832
+     - 94.98 / 9.472
    * - slow_hot_high
-     - 0.4223
+     - 0.4108
      - -9.706
-     - 0.2130 / 1.647
+     - 0.2131 / 1.647
      - 52.22
-     - 71.98 / 7.722
+     - 71.53 / 7.615
    * - slow_bcs
-     - 0.3300
+     - 0.3209
      - -9.524
-     - 0.3584 / 2.764
+     - 0.3585 / 2.764
      - 87.02
-     - 57.24 / 6.104
+     - 55.76 / 5.917
    * - fast_cold
-     - 0.3243
+     - 0.3156
      - -9.629
      - 0.3603 / 2.784
      - 87.02
-     - 54.80 / 5.910
+     - 54.66 / 5.861
    * - fast_low
-     - 0.3424
+     - 0.3337
      - -9.533
      - 0.3603 / 2.784
      - 87.02
-     - 39.07 / 4.691
+     - 38.98 / 4.65
    * - fast_cold_low
-     - 0.3271
-     - -9.560
+     - 0.3181
+     - -9.56
      - 0.3603 / 2.784
      - 87.02
-     - 52.01 / 5.679
+     - 51.81 / 5.607
    * - fast_wcs
-     - 0.4169
-     - -9.770
+     - 0.4061
+     - -9.771
      - 0.2143 / 1.659
      - 52.22
-     - 65.13 / 7.159
+     - 64.86 / 7.115
    * - sf_cold
-     - 0.3706
+     - 0.3600
      - -9.621
-     - 0.2680 / 2.070
+     - 0.2680 / 2.07
      - 65.27
-     - 68.67 / 7.201
+     - 68.26 / 7.093
    * - sf_hot
-     - 0.3873
+     - 0.3770
      - -9.597
-     - 0.2680 / 2.070
+     - 0.2680 / 2.07
      - 65.27
-     - 51.34 / 5.845
+     - 51.15 / 5.781
    * - fs_cold
-     - 0.3687
+     - 0.3577
      - -9.628
-     - 0.2678 / 2.071
+     - 0.2679 / 2.071
      - 65.27
-     - none (see below)
+     - 72.32 / 7.461
    * - fs_hot
-     - 0.3850
+     - 0.3745
      - -9.604
-     - 0.2678 / 2.071
+     - 0.2679 / 2.071
      - 65.27
-     - 54.91 / 6.173
+     - 54.71 / 6.084
    * - Limit
      - 2
      - -3
@@ -174,33 +173,17 @@ counted exactly one output edge per step.
      - 100
      - 100 / 20
 
-The noise column is from the older bench, with each latch 5 mV above its
-threshold. The bench that measures 1 mV inside each trip, in both latch
-states, ran again at all twelve crossings on the drawn bank and gave 0.3156
-(fast_cold) to 0.4139 mV (slow_hot), every state held.
-
-At fs_cold the step bench gave no figure: the second of its nine runs (the
-4.25 V comparator in slow mode) found its operating point only through the
-transient fallback, and the transient's own initial solution then settled in
-the reference's zero-current state (nres at 15 uV against 51 mV), in which the
-outputs sat at 0, 0 and VDD with the pin at 4.15 V. An operating point alone
-from the same deck found the running state. The start-up circuit acts on a
-supply ramp or on EN, and at 0 °C the leakage that would lift node dead did not
-restart the loop within the 1.6 ms run. This case is listed in
-``signoff/pending``.
-
-With every bench starting the monitor from VDD at 0 V (commit be8cb80), the
-step bench at fs_cold gave 72.32 us in slow mode and 7.397 us in fast mode
-(76.93 and 7.771 us at 3.6 V), with one edge per step, and the function bench
-at sf_cold ran clean, with 0.04756 mV of kick at a transition. Neither case is
-open any more. The other crossing tables on this page are from the benches
-before that change.
-
-Of the other figures, none misses its limit. The slow-mode delay at slow_high (ss, 3.6 V,
-0 °C) comes within 2.5 us of its 100 us limit, closer than at the slow corner
-itself (90.0 us), because the wiring of the drawn bank slows every latch (see
-the design notes). The fast-mode delay there, 9.83 us, still meets the 10 us
-stretch row.
+The step bench also ran at 3.6 V at each crossing, where the supply is not
+already 3.6 V. The slowest delays lie at slow_high (ss, 3.6 V, 0 °C), 94.98 us
+in slow mode and 9.472 us in fast mode, which the CI rows
+``delay_slow_high_supply`` and ``delay_fast_high_supply`` judge, and fs_cold
+at 3.6 V gave 76.92 and 7.834 us. The step bench at fs_cold, which once started a
+dead reference after the transient operating-point fallback, now runs like
+the others, and so does the function bench at sf_cold (clean, 0.04756 mV of
+kick at a transition, from ``signoff sim benches/crossings.toml function
+--corner sf_cold`` at commit be8cb80). No figure misses its limit. The
+slow-mode delay at slow_high keeps 5 us of margin, because the wiring of the
+drawn bank slows every latch (see the design notes).
 
 Start-up and trip points
 ------------------------
@@ -210,8 +193,9 @@ mismatch. The start-up row (at most 500 us) is missed at every crossing, as at
 the three corners of CI, and stays on the pending list; the reference started
 in every case. The settle columns are how long after EN each comparator's
 input stays more than 1 mV (at the pin) off its final value, figures with no
-limit. Centres are within 0.1 mV of their thresholds at every crossing (2.9999,
-4.2500 and 4.4000 to 4.4001 V), and every slow crossing made one edge.
+limit. The hysteresis is the standing one. Centres are within 0.15 mV of their
+thresholds at every crossing (2.99985 to 2.99990, 4.24998 to 4.25005 and
+4.39999 to 4.40006 V), and every slow crossing made one edge.
 
 .. list-table::
    :header-rows: 1
@@ -225,76 +209,76 @@ limit. Centres are within 0.1 mV of their thresholds at every crossing (2.9999,
      - Hysteresis 440 (mV)
    * - slow_hot
      - 749.95
-     - 9588.9 / 9592.9 / 9592.9
-     - 33.067
-     - 45.85
-     - 47.38
+     - 9597.5 / 9602.5 / 9602.5
+     - 32.194
+     - 44.858
+     - 46.326
    * - slow_high
      - 806.44
-     - 11232 / 11234 / 11234
-     - 28.081
-     - 38.505
-     - 39.746
+     - 11260 / 11265 / 11265
+     - 26.902
+     - 37.334
+     - 38.44
    * - slow_hot_high
      - 806.48
-     - 9587.9 / 9589.9 / 9589.9
-     - 32.933
-     - 45.658
-     - 47.18
+     - 9597.8 / 9597.8 / 9597.8
+     - 32.044
+     - 44.653
+     - 46.11
    * - slow_bcs
      - 749.95
-     - 5864.6 / 5866.6 / 5866.6
-     - 27.059
-     - 37.349
-     - 38.563
+     - 5863.9 / 5863.9 / 5868.9
+     - 26.21
+     - 36.34
+     - 37.532
    * - fast_cold
      - 806.37
-     - 6030.4 / 6034.4 / 6034.4
-     - 26.078
-     - 36.099
-     - 37.284
+     - 6031.2 / 6031.2 / 6036.2
+     - 25.287
+     - 35.144
+     - 36.285
    * - fast_low
      - 749.95
-     - 5140.5 / 5142.5 / 5142.5
-     - 31.206
-     - 43.566
-     - 45.036
+     - 5143.5 / 5148.5 / 5148.5
+     - 30.557
+     - 42.765
+     - 44.219
    * - fast_cold_low
      - 749.95
-     - 6032.7 / 6036.7 / 6036.7
-     - 26.211
-     - 36.289
-     - 37.482
+     - 6031.2 / 6036.2 / 6036.2
+     - 25.421
+     - 35.331
+     - 36.484
    * - fast_wcs
      - 806.47
-     - 9798.5 / 9802.5 / 9802.5
-     - 31.835
-     - 44.291
-     - 45.76
+     - 9807.5 / 9812.5 / 9812.5
+     - 31.041
+     - 43.556
+     - 44.828
    * - sf_cold
      - 749.95
-     - 8471.9 / 8475.9 / 8475.9
-     - 27.211
-     - 37.493
-     - 38.722
+     - 8493.4 / 8493.4 / 8493.4
+     - 26.327
+     - 36.493
+     - 37.633
    * - sf_hot
      - 749.95
-     - 7240.6 / 7242.6 / 7242.6
-     - 32.132
-     - 44.716
-     - 46.222
+     - 7241.2 / 7241.2 / 7241.2
+     - 31.403
+     - 43.855
+     - 45.317
    * - fs_cold
      - 749.95
-     - 8582.6 / 8586.6 / 8586.6
-     - 27.201
-     - 37.481
-     - 38.693
+     - 8602.1 / 8607.1 / 8607.1
+     - 26.268
+     - 36.467
+     - 37.557
    * - fs_hot
      - 749.95
-     - 7328.1 / 7330.1 / 7330.1
-     - 32.125
-     - 44.686
-     - 46.175
+     - 7326.4 / 7331.4 / 7331.4
+     - 31.363
+     - 43.768
+     - 45.202
    * - Limit
      - 500
      - none
