@@ -54,15 +54,18 @@ crossings: layout
 	done; exit $$status
 
 
-# the datasheet's typical curves: their runs at tt, outside CI, then the PNGs in doc/plots
+# the datasheet's typical curves: their runs at tt, outside CI, then the PNGs in doc/plots.
+# The trip runs print no figure for the 2.00 V rows, which are not built yet, and the
+# start-up row is missed, so signoff sim exits non-zero there; plots.py refuses any run
+# that is missing or incomplete.
 PLOTS := build/plots
 plots: layout
-	$(SIGNOFF) sim signoff/monitor.toml trip_slow --corner tt --samples 0 --at temp=0,27,70 --out $(PLOTS)/trip_slow_temp
-	$(SIGNOFF) sim signoff/monitor.toml trip_fast --corner tt --samples 0 --at temp=0,27,70 --out $(PLOTS)/trip_fast_temp
-	$(SIGNOFF) sim signoff/monitor.toml trip_slow --corner tt --samples 30 --out $(PLOTS)/trip_slow_mc
-	$(SIGNOFF) sim signoff/monitor.toml trip_fast --corner tt --samples 30 --out $(PLOTS)/trip_fast_mc
+	-$(SIGNOFF) sim signoff/monitor.toml trip_slow --corner tt --samples 0 --at temp=0,27,70 --out $(PLOTS)/trip_slow_temp
+	-$(SIGNOFF) sim signoff/monitor.toml trip_fast --corner tt --samples 0 --at temp=0,27,70 --out $(PLOTS)/trip_fast_temp
+	-$(SIGNOFF) sim signoff/monitor.toml trip_slow --corner tt --samples 30 --out $(PLOTS)/trip_slow_mc
+	-$(SIGNOFF) sim signoff/monitor.toml trip_fast --corner tt --samples 30 --out $(PLOTS)/trip_fast_mc
 	$(SIGNOFF) sim signoff/monitor.toml supply --corner tt --samples 0 --at vdd=3.0,3.15,3.3,3.45,3.6 --out $(PLOTS)/supply_vdd
-	$(SIGNOFF) sim signoff/monitor.toml startup --corner tt --samples 0 --out $(PLOTS)/startup
+	-$(SIGNOFF) sim signoff/monitor.toml startup --corner tt --samples 0 --out $(PLOTS)/startup
 	$(SIGNOFF) sim signoff/monitor.toml pins --corner tt,slow,fast --samples 0 --out $(PLOTS)/pins
 	$(SIGNOFF) sim signoff/monitor.toml model --corner tt --samples 0 --out $(PLOTS)/model
 	$(PYTHON) -m foycell_window.plots $(PLOTS) doc/plots

@@ -138,12 +138,8 @@ Every curve below is made by ``make plots``, which runs the benches it names
 with ``signoff sim`` at tt (typical MOS and passives, 3.3 V, 27 °C unless the
 curve sweeps it), on the extracted bank with the ladder and the bias block as
 schematics, and then draws the PNGs with ``foycell_window/plots.py``. The
-PNGs here were made at commit c71c3a2, before the trip ramps were shortened to
-start 6 mV before each threshold and the model's bank ramps were narrowed;
-those changes moved no trip by more than 0.03 mV at tt. They also predate the
-benches that start the monitor from VDD at 0 V and the standing hysteresis, so
-their hysteresis is the 2 mV/ms ramp's, about 1 mV wider at tt than the table
-above. They were not made again.
+PNGs here were made at commit 5eb538d, with every bench starting the monitor
+from VDD at 0 V and the standing hysteresis.
 
 .. figure:: plots/trips_temperature.png
 
@@ -226,8 +222,10 @@ hysteresis, and no output moves. A step applied 5 us after SPEED rises meets
 the fast-mode delay.
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
-with VDD and EN at 0 V and the cell at 4.4 V every output stays at 0 V
-(below 1e-15 mV at tt, slow and fast, pins bench). The ladder still draws its pin current.
+with VDD and EN at 0 V and the cell at 4.4 V every output stays low: at most
+27 mV at tt, slow and fast (pins bench), the charge that VREF's edge couples
+onto an output whose inverter has no supply. The ladder still draws its pin
+current.
 
 **The pin at 0 V and at 5.5 V.** With the pin at 0 V every output is low, and
 with the pin at 5.5 V every output is high, at tt, slow and fast (pins bench).
