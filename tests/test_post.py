@@ -85,7 +85,7 @@ def test_trips_give_standing_centre_and_hysteresis():
 
 
 @pytest.mark.parametrize("rates", [(6.0, 12.0), (3.5, 7.0), (4.0, 12.0)])
-def test_ramp_lag_is_the_slower_ramp_s_share(rates):
+def test_ramp_lag_is_the_slower_ramp_share(rates):
     # 0.5 ms of lag moves the trip 3 mV at 6 mV/ms, whichever the second rate
     passes = sorted((rate, 4.400 + rate * 0.5e-3) for rate in rates)
     assert post.ramp_lag(passes) == pytest.approx(rates[0] * 0.5e-3, rel=1e-6)
@@ -110,7 +110,7 @@ def test_ramp_lag_does_not_reach_the_hysteresis(tmp_path, capsys):
     assert float(printed["centre_425"]) == pytest.approx(4.251, abs=1.1e-3)
 
 
-def test_a_negative_lag_narrows_nothing_away(tmp_path, capsys):
+def test_a_negative_lag_widens_the_hysteresis(tmp_path, capsys):
     # a faster ramp that trips earlier gives a lag below zero, which widens the hysteresis
     wanted = {"300": (3.012, 2.990), "425": (4.270, 4.232), "440": (4.421, 4.383)}
     write_table(tmp_path, "trip.txt", trip_table(wanted, lag=-0.2e-3), TRIP_COLUMNS)
