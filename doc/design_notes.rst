@@ -466,8 +466,10 @@ whatever the charge tolerance (1e-17, 1e-15 and 1e-14 C each lost 1 or 2 runs
 of 31) or the ramp rate (3.5 and 7 mV/ms as well as 7 and 14 mV/ms), and the
 trapezoidal rule lost 4 of 31. A single failing run passed again with almost
 any change (another gmin, abstol, supply resistor or solver), so only whole
-sampled runs tell. Slow mode ran every one of 62 runs at 50 us, and fast mode
-every one of 31 at 20 us. The trip benches therefore take 20 us steps in fast
+sampled runs tell. At the slow corner slow mode ran all of 93 sampled runs at
+50 us (three sets of 31), and fast mode all of 31 at 20 us, and the two
+clean-clone runs of ``.ci/run`` that followed ran all 186 trip runs each. The
+trip benches therefore take 20 us steps in fast
 mode and 50 us in slow mode, and ngspice's default charge tolerance of 1e-14 C,
 since the project's 1e-17 C held every flip to steps of a few hundred ns and
 made a run 1.7 times as long, with every trip within 0.01 mV. At tt the trip
