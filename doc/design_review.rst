@@ -197,8 +197,8 @@ as it ran on commit 1b18233, whose every row the README lists.
      - The physical start, a function bench of three runs, trip benches with
        nine latch flips a run, and a start-up fault aimed at the supply bench.
      - The time of ``.ci/run``, in the README: 24.4 minutes and 151 CPU-minutes
-       on 8 cores with three channels, against 200 for four. Open until the
-       fourth channel is in and the run pinned to two cores is recorded.
+       on 8 cores, and 78.1 minutes pinned to two cores, with three channels.
+       Open until the fourth channel is in and both are met again.
    * - The supply bench can pass with the reference dead.
      - minor
      - It reads the voltage across the bias loop's resistor and gives no
