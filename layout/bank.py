@@ -13,8 +13,8 @@ top = layout.create_cell("bank")
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
-    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "metal3_pin": (30, 2), "metal3_text": (30, 25), "nwell": (31, 0), "tgo": (44, 0),
+    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+    "metal4": (50, 0), "metal4_pin": (50, 2), "metal4_text": (50, 25), "nwell": (31, 0), "tgo": (44, 0),
 }
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
@@ -42,34 +42,58 @@ def pcell(name, x, y, **params):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
+def via(level, x, y):
+    """Via from metal level to level + 1, with landing pads where no wire covers it."""
+    rect(f"via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    if level == 1:
+        rect("metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+def stack(x, y, low, high):
+    """Vias from metal low up to metal high, with a Metal3 pad between Via2 and Via3."""
+    for level in range(low, high):
+        via(level, x, y)
+        if level == 2 and high > 3:
+            rect("metal3", x - 0.15, y - 0.26, x + 0.15, y + 0.26)
+        if level == 1 and high > 2:
+            rect("metal2", x - 0.26, y - 0.15, x + 0.26, y + 0.15)
+
+
 # geometry, um
 GAP = 0.6          # device to device, Activ edges
 RAIL = 0.78        # rail and ring width
 RAIL_GAP = 0.6     # rail to device Activ
 PAD = 0.37         # gate contact above Activ (Cnt.e 0.14, Cnt.d 0.07)
-PITCH = 0.6        # M2 tracks and M3 spines
-HALF = 0.15        # half the track and spine width
+PITCH = 0.8        # Metal2 tracks over a row
+STACK = 0.9        # Activ to Activ in a column, room for a gate pad
+HALF = 0.15        # half a wire's width
 MARGIN = 1.0       # ring to devices
 WELL = 0.7         # NWell and thick oxide beyond the ring
 
 # Channels
 
-# PMOS units in a 2D common centroid: diode loads a (side A) and b (side B),
-# cross-coupled loads c and d, output-stage mirrors e and f
-LOAD = [
-    "fabecd",
-    "acbdab",
-    "dcdcdc",
-    "dbacba",
-    "cbeadf",
-]
-TAIL = [  # reference r, slow-mode units s, fast-mode units f, dummy z
-    "ffffsffff",
-    "fffzrffff",
-    "ffffsffff",
-]
+# Matched units stand in columns. Each net has a Metal2 track up a column, a Metal3 strap
+# joins the columns, and a drain track over the drain contacts takes a whole column's drains
+# with no stub over the gates, so a latch node carries tens of um of wire.
+# PMOS units, columns bottom to top: diode loads a (side A) and b (side B), cross-coupled
+# loads c and d, output-stage mirrors e and f, dummy z. Side B's columns (drains on OUTB)
+# mirror side A's about the middle, with e for f, and each gate track passes over gates of
+# its own net only.
+LOAD = ["zddddbbbz", "ffcccaaaz", "eedddbbbz", "zccccaaaz"]
+LOAD_TRACKS = [{"VDD": 1.0, "outa": 5.0, "outb": 10.53, "xa": 10.53},
+               {"VDD": 1.0, "outb": 5.0, "outa": 10.53, "x": 10.53}]
+LOAD_STRAPS = {"x": 1, "xa": 1, "outa": 3.5, "outb": 4.5}      # in unit slots, the end dummy is 0
+# tail units: reference r, slow-mode units s, fast-mode units f, dummy z
+TAIL = ["fffffffff", "zffsrsfff", "fffffffff"]
+TAIL_TRACKS = [{"VSS": 1.0, "sf": 2.4, "IB": 4.4, "tail": 7.2}]
+TAIL_STRAPS = {"sf": 4.5, "IB": 5.5, "tail": 6.5}
 PAIR = ["ABBA", "BAAB"]      # input pair halves, common centroid over two rows
-CASCODE = ["AB", "BA"]
+CASCODE = "AABB"             # cascodes in a row of their own, mirrored
+
+# Nets that join blocks of a channel climb on Metal4 risers at these x. x and xa rise from
+# the drain tracks of the f and e columns.
+RISERS = {"sf": 3.4, "outa": 8.45, "da": 12.0, "tail": 14.0, "outb": 15.0, "db": 16.0,
+          "x": 22.81, "xa": 26.0}
 
 
 def unit(l, w, drain, gate, source):
@@ -80,55 +104,51 @@ def dummy(l, w):
     return (l, w, None)
 
 
-def unit_row(pattern, units, l):
-    """One row of a unit map, with a dummy at each end; z marks a dummy inside."""
-    devices = [dummy(l, 1)]
-    for kind in pattern:
-        devices.append(dummy(l, 1) if kind == "z" else unit(l, 1, *units[kind]))
-    return devices + [dummy(l, 1)]
-
-
 def channel(tag):
-    """Rows of one channel, NMOS region then PMOS region, as (devices, tracks), and its own spines."""
+    """NMOS and PMOS blocks of one channel, bottom to top, and its risers."""
     outa, outb, xa, x, out = f"outa{tag}", f"outb{tag}", f"xa{tag}", f"x{tag}", OUTPUT[tag]
     tail, ib, sf, da, db_ = f"tail{tag}", f"IB{tag}", f"sf{tag}", f"da{tag}", f"db{tag}"
     inp, inm = f"TAP{tag}", REFERENCE[tag]
+    name = {"VSS": "VSS", "VDD": "VDD", "sf": sf, "IB": ib, "tail": tail, "outa": outa, "outb": outb,
+            "xa": xa, "x": x}
+
+    def own(nets):
+        return {name[net]: value for net, value in nets.items()}
 
     tails = {"r": (ib, ib, "VSS"), "s": (tail, ib, "VSS"), "f": (tail, ib, sf)}
-    tail_rows = [(unit_row(pattern, tails, 8), [tail, ib, sf]) for pattern in TAIL]
-
-    output_row = [dummy(4, 1), unit(4, 1, xa, xa, "VSS"), unit(4, 1, x, xa, "VSS"), dummy(4, 1),
-                  unit(0.45, 0.5, xa, "ENB", "VSS"), unit(0.45, 1, out, x, "VSS"),
-                  dummy(0.45, 4), unit(0.45, 4, sf, "SPEED", "VSS"), dummy(0.45, 4)]
-    output_tracks = [xa, x, "ENB", out, sf, "SPEED"]
+    tail_block = ("columns", (TAIL, tails, 8, 1, [own(t) for t in TAIL_TRACKS]), own(TAIL_STRAPS))
 
     pair = {"A": (da, inp), "B": (db_, inm)}
-    cascode = {"A": (outa, da), "B": (outb, db_)}
     pair_rows = []
-    for pair_pattern, cascode_pattern in zip(PAIR, CASCODE):
-        devices = ([dummy(4, 20)] + [unit(4, 20, *pair[side], tail) for side in pair_pattern] + [dummy(4, 20)]
-                   + [dummy(2, 10)] + [unit(2, 10, cascode[side][0], "VCAS", cascode[side][1])
-                                       for side in cascode_pattern] + [dummy(2, 10)])
-        # each input between VCAS and one pair drain, so a common move couples alike into both
-        pair_rows.append((devices, [tail, outa, outb, da, inp, "VCAS", inm, db_]))
+    for pattern in PAIR:
+        devices = [dummy(4, 20)] + [unit(4, 20, *pair[side], tail) for side in pattern] + [dummy(4, 20)]
+        # each input beside its own pair drain, with the tail between the inputs
+        pair_rows.append(("row", devices, [da, inp, tail, inm, db_]))
+    cascode = {"A": (outa, da), "B": (outb, db_)}
+    cascode_row = [dummy(2, 10)] + [unit(2, 10, cascode[side][0], "VCAS", cascode[side][1])
+                                    for side in CASCODE] + [dummy(2, 10)]
+
+    output_row = [dummy(0.45, 4), unit(0.45, 4, sf, "SPEED", "VSS"), dummy(0.45, 4), dummy(4, 1),
+                  unit(4, 1, xa, xa, "VSS"), unit(4, 1, x, xa, "VSS"), unit(0.45, 1, out, x, "VSS"),
+                  unit(0.45, 0.5, xa, "ENB", "VSS"), dummy(4, 1)]
+    # the switch and inverter sit over the output stage, so that x stays short
+    switch_row = [unit(0.45, 0.5, x, "EN", "VDD"), unit(0.45, 2, out, x, "VDD")]
 
     loads = {"a": (outa, outa, "VDD"), "b": (outb, outb, "VDD"), "c": (outa, outb, "VDD"),
              "d": (outb, outa, "VDD"), "e": (xa, outa, "VDD"), "f": (x, outb, "VDD")}
-    load_rows = [(unit_row(pattern, loads, 10), [outa, outb, xa, x]) for pattern in LOAD]
-    switch_row = [unit(0.45, 0.5, x, "EN", "VDD"), unit(0.45, 2, out, x, "VDD")]
-    switch_tracks = [x, "EN", out]
+    load_block = ("columns", (LOAD, loads, 10, 1, [own(t) for t in LOAD_TRACKS]), own(LOAD_STRAPS))
 
-    nmos = tail_rows + [(output_row, output_tracks)] + pair_rows
-    pmos = [(switch_row, switch_tracks)] + load_rows
-    return nmos, pmos, [outa, outb, xa, x, out, tail, ib, sf, inp, inm, da, db_]
+    nmos = [tail_block] + pair_rows + [("row", cascode_row, [outa, da, "VCAS", db_, outb]),
+                                       ("row", output_row, [xa, x, "ENB", out, sf, "SPEED"])]
+    pmos = [("row", switch_row, [x, "EN", out], 20.0), load_block]
+    return nmos, pmos, {f"{net}{tag}": place for net, place in RISERS.items()}
 
 
 CHANNELS = ["300", "425", "440"]
 OUTPUT = {"300": "ABOVE_3V00", "425": "ABOVE_4V25", "440": "ABOVE_4V40"}
 REFERENCE = {"300": "VREF", "425": "REF425", "440": "REF440"}
 
-# VSS, VDD and the shared controls run on spines through every channel, and each
-# channel's own nets join its rows over spines of their own.
+# VSS, VDD, the shared controls and every channel's ports run on Metal4 spines to the right
 SHARED = ["VSS", "VDD", "SPEED", "EN", "ENB", "VCAS"]
 
 
@@ -136,24 +156,41 @@ def width(devices):
     return sum(l + 0.68 for l, _, _ in devices) + GAP * (len(devices) - 1)
 
 
+def block_width(kind, shape):
+    if kind == "row":
+        return width(shape)
+    columns, _, l, _, _ = shape
+    return len(columns) * (l + 0.68 + GAP) - GAP
+
+
 # Drawing
 
 rows = {tag: channel(tag) for tag in CHANNELS}
-inner = 2 * MARGIN + max(width(devices) for tag in CHANNELS for region in rows[tag][:2] for devices, _ in region)
+inner = 2 * MARGIN + max(block_width(kind, shape) for tag in CHANNELS for region in rows[tag][:2]
+                         for kind, shape, *_ in region)
 ring_right = inner + RAIL
 spine_left = ring_right + WELL + 1.5
-tracks = []     # (channel, net, y, x from, x to)
+lines = []      # wires that leave their block: (channel, net, metal, y, x from, x to)
 rails = []      # (net, y)
 
 
-def draw_row(tag, kind, devices, order, y):
-    rail = "VDD" if kind == "p" else "VSS"
+def draw_rail(kind, y, right):
+    """A substrate tie under NMOS devices, plain metal under PMOS devices."""
+    if kind == "n":
+        tap(0.6, y, right, y + RAIL, True)
+    rect("metal1", 0, y + 0.09, right, y + RAIL - 0.09)
+    rails.append(("VDD" if kind == "p" else "VSS", y + RAIL / 2))
+
+
+def draw_row(tag, kind, devices, order, y, start=MARGIN):
+    """Devices side by side over a rail, each terminal on a Metal2 track above the row."""
     device_y = y + RAIL + RAIL_GAP
     tallest = max(w for _, w, _ in devices)
     first_track = device_y + tallest + PAD + 0.5
     track_y = {net: first_track + index * PITCH for index, net in enumerate(order)}
+    rail = "VDD" if kind == "p" else "VSS"
     extent = {}
-    x = MARGIN
+    x = start
     for l, w, nets in devices:
         pcell("pmosHV" if kind == "p" else "nmosHV", x, device_y, w=f"{w}u", l=f"{l}u", ng=1)
         source, gate, drain = (x + 0.07, x + 0.23), x + 0.34 + l / 2, (x + l + 0.45, x + l + 0.61)
@@ -173,34 +210,107 @@ def draw_row(tag, kind, devices, order, y):
                 rect("metal1", source[0], y + RAIL / 2, source[1], device_y)
             else:
                 stubs.append((source_net, source[0], source[1], device_y + w))
-            # stub up to the track, with its via
             for net, x1, x2, bottom in stubs:
                 top_y, centre = track_y[net], (x1 + x2) / 2
                 rect("metal1", x1, bottom, x2, top_y)
-                rect("metal1", centre - 0.105, top_y - 0.145, centre + 0.105, top_y + 0.145)
-                rect("via1", centre - 0.095, top_y - 0.095, centre + 0.095, top_y + 0.095)
+                via(1, centre, top_y)
                 low, high = extent.get(net, (centre, centre))
                 extent[net] = (min(low, centre), max(high, centre))
         x += l + 0.68 + GAP
     right = x - GAP
 
-    # rail: a substrate tie under NMOS rows, plain metal under PMOS rows
-    if kind == "n":
-        tap(0.6, y, right, y + RAIL, True)
-    else:
-        rect("psd", MARGIN - 0.18, device_y - 0.4, right + 0.18, device_y + tallest + 0.4)
-    rect("metal1", 0, y + 0.09, right, y + RAIL - 0.09)
-    rails.append((rail, y + RAIL / 2))
+    if kind == "p":
+        rect("psd", start - 0.18, device_y - 0.4, right + 0.18, device_y + tallest + 0.4)
+    draw_rail(kind, y, right)
     for net, (low, high) in extent.items():
-        tracks.append((tag, net, track_y[net], low, high))
+        lines.append((tag, net, 2, track_y[net], low, high))
     return first_track + (len(order) - 1) * PITCH + 0.5
 
 
-def draw_region(kind, region_rows, y0, tag):
-    """Rows inside a tap ring, with the well and thick oxide over all of it."""
+def draw_columns(tag, kind, shape, straps, y):
+    """Units stacked in columns between two rails, with an end dummy on each rail."""
+    columns, units, l, w, offsets = shape
+    rail = "VDD" if kind == "p" else "VSS"
+    step = w + STACK
+    slots = max(len(column) for column in columns) + 2
+    first = y + RAIL + RAIL_GAP
+    upper_rail = first + (slots - 1) * step + w + RAIL_GAP
+    strap_y = {net: first + slot * step + w / 2 for net, slot in straps.items()}
+    reach = {}    # (net, track x): (y from, y to)
+
+    def attach(net, track_x, track_y):
+        low, high = reach.get((net, track_x), (track_y, track_y))
+        reach[(net, track_x)] = (min(low, track_y), max(high, track_y))
+
+    for index, column in enumerate(columns):
+        x = MARGIN + index * (l + 0.68 + GAP)
+        dx = offsets[index % len(offsets)]
+        for slot, kind_ in enumerate(" " + column + " "):
+            device_y = first + slot * step
+            pcell("pmosHV" if kind == "p" else "nmosHV", x, device_y, w=f"{w}u", l=f"{l}u", ng=1)
+            if kind_ == " ":
+                # end dummy: gate contact towards the rail, every terminal on it
+                gate, below = x + 0.34 + l / 2, slot == 0
+                edge = device_y if below else device_y + w
+                side = -1 if below else 1
+                rect("gatpoly", gate - l / 2, edge, gate + l / 2, edge + side * PAD)
+                rect("cont", gate - 0.08, edge + side * 0.14, gate + 0.08, edge + side * 0.30)
+                rect("metal1", x + 0.07, edge, x + l + 0.61, y + RAIL / 2 if below else upper_rail + RAIL / 2)
+                continue
+            drain, gate, source = (rail, rail, rail) if kind_ == "z" else units[kind_]
+            middle = device_y + w / 2
+            rect("metal1", x + 0.07, middle - 0.1, x + dx[source] + 0.105, middle + 0.1)
+            via(1, x + dx[source], middle)
+            attach(source, x + dx[source], middle)
+            rect("metal1", x + min(dx[drain], l + 0.53) - 0.105, middle - 0.1, x + l + 0.61, middle + 0.1)
+            via(1, x + dx[drain], middle)
+            attach(drain, x + dx[drain], middle)
+            on_strip = dx[gate] > l + 0.34
+            assert not on_strip or gate == drain, f"{gate} has no track over the gates"
+            pad_x, pad_y = x + min(dx[gate], l + 0.04), device_y + w + 0.22
+            rect("gatpoly", pad_x - 0.15, device_y + w, pad_x + 0.15, device_y + w + PAD)
+            rect("cont", pad_x - 0.08, pad_y - 0.08, pad_x + 0.08, pad_y + 0.08)
+            if on_strip:
+                # diode: gate pad bridged onto its own drain contacts
+                rect("metal1", pad_x - 0.22, pad_y - 0.145, x + l + 0.61, pad_y + 0.145)
+                rect("metal1", x + l + 0.45, device_y + w - 0.1, x + l + 0.61, pad_y)
+                continue
+            rect("metal1", pad_x - 0.22, pad_y - 0.145, pad_x + 0.22, pad_y + 0.145)
+            via(1, pad_x, pad_y)
+            attach(gate, pad_x, pad_y)
+    right = MARGIN + len(columns) * (l + 0.68 + GAP) - GAP
+
+    if kind == "p":
+        rect("psd", MARGIN - 0.18, first - 0.4, right + 0.18, upper_rail - RAIL_GAP + 0.4)
+    draw_rail(kind, y, right)
+    draw_rail(kind, upper_rail, right)
+
+    # tracks, the rail's down to both rails and the others onto their straps
+    span = {}
+    for (net, track_x), (low, high) in reach.items():
+        if net == rail:
+            low, high = y + RAIL / 2, upper_rail + RAIL / 2
+            via(1, track_x, low)
+            via(1, track_x, high)
+        else:
+            low, high = min(low, strap_y[net]), max(high, strap_y[net])
+            via(2, track_x, strap_y[net])
+            left, far = span.get(net, (track_x, track_x))
+            span[net] = (min(left, track_x), max(far, track_x))
+        rect("metal2", track_x - HALF, low - 0.25, track_x + HALF, high + 0.25)
+    for net, (low, high) in span.items():
+        lines.append((tag, net, 3, strap_y[net], low, high))
+    return upper_rail + RAIL
+
+
+def draw_region(kind, blocks, y0, tag):
+    """Blocks inside a tap ring, with the well and thick oxide over all of it."""
     y = y0 + RAIL + 0.5
-    for devices, order in region_rows:
-        y = draw_row(tag, kind, devices, order, y)
+    for shape_kind, shape, order, *start in blocks:
+        if shape_kind == "row":
+            y = draw_row(tag, kind, shape, order, y, *start)
+        else:
+            y = draw_columns(tag, kind, shape, order, y) + 0.5
     y_top = y + 0.3
     p_type = kind == "n"
     tap(0, y0, inner, y0 + RAIL, p_type)
@@ -222,39 +332,46 @@ for tag in CHANNELS:
     y = draw_region("n", nmos, y, tag) + 2.5
     y = draw_region("p", pmos, y, tag) + 2.5
 
-# tracks out to their spines
+
+def spine_x(tag, net):
+    if net in SHARED:
+        return spine_left + SHARED.index(net) * 0.8
+    own = [OUTPUT[tag], f"IB{tag}", f"TAP{tag}", REFERENCE[tag]]
+    return spine_left + (len(SHARED) + own.index(net)) * 0.8
+
+
+# wires out to their risers and spines
 reach = {}
-for tag, net, track_y, low, high in tracks:
-    spines = SHARED + rows[tag][2]
-    if net in spines:
-        spine = spines.index(net)
-        spine_x = spine_left + spine * PITCH
-        high = spine_x
-        rect("via2", spine_x - 0.095, track_y - 0.095, spine_x + 0.095, track_y + 0.095)
-        key = (net, spine_x) if net in SHARED else (net, spine_x, tag)
-        bottom, upper = reach.get(key, (track_y, track_y))
-        reach[key] = (min(bottom, track_y), max(upper, track_y))
-    rect("metal2", low - 0.15, track_y - HALF, high + 0.15, track_y + HALF)
+for tag, net, metal, wire_y, low, high in lines:
+    risers = rows[tag][2]
+    if net in risers:
+        target, key = risers[net], (net, risers[net], tag)
+    else:
+        target = spine_x(tag, net)
+        key = (net, target) if net in SHARED else (net, target, tag)
+    stack(target, wire_y, metal, 4)
+    low, high = min(low, target), max(high, target)
+    rect(f"metal{metal}", low - 0.25, wire_y - HALF, high + 0.25, wire_y + HALF)
+    bottom, upper = reach.get(key, (wire_y, wire_y))
+    reach[key] = (min(bottom, wire_y), max(upper, wire_y))
 
 # rails out to the power spines
 for net, rail_y in rails:
-    spine_x = spine_left + SHARED.index(net) * PITCH
-    rect("metal1", ring_right, rail_y - 0.3, spine_x + 0.2, rail_y + 0.3)
-    rect("via1", spine_x - 0.095, rail_y - 0.095, spine_x + 0.095, rail_y + 0.095)
-    rect("metal2", spine_x - 0.2, rail_y - 0.2, spine_x + 0.2, rail_y + 0.2)
-    rect("via2", spine_x - 0.095, rail_y - 0.095, spine_x + 0.095, rail_y + 0.095)
-    bottom, upper = reach.get((net, spine_x), (rail_y, rail_y))
-    reach[(net, spine_x)] = (min(bottom, rail_y), max(upper, rail_y))
+    target = spine_x(None, net)
+    rect("metal1", ring_right, rail_y - 0.3, target + 0.2, rail_y + 0.3)
+    stack(target, rail_y, 1, 4)
+    bottom, upper = reach.get((net, target), (rail_y, rail_y))
+    reach[(net, target)] = (min(bottom, rail_y), max(upper, rail_y))
 
-# spines, with a pin label on each port
-PORTS = {"VDD", "VSS", "SPEED", "EN", "ENB", "VCAS"} | set(OUTPUT.values()) | set(REFERENCE.values()) \
+# risers and spines, with a pin label on each port
+PORTS = set(SHARED) | set(OUTPUT.values()) | set(REFERENCE.values()) \
     | {f"TAP{tag}" for tag in CHANNELS} | {f"IB{tag}" for tag in CHANNELS}
 for key, (bottom, upper) in reach.items():
-    net, spine_x = key[0], key[1]
-    rect("metal3", spine_x - HALF, bottom - 0.3, spine_x + HALF, upper + 0.3)
+    net, x = key[0], key[1]
+    rect("metal4", x - HALF, bottom - 0.3, x + HALF, upper + 0.3)
     if net in PORTS:
-        rect("metal3_pin", spine_x - HALF, upper - 0.3, spine_x + HALF, upper + 0.3)
-        top.shapes(layer["metal3_text"]).insert(db.DText(net, db.DTrans(db.DVector(spine_x, upper))))
+        rect("metal4_pin", x - HALF, upper - 0.3, x + HALF, upper + 0.3)
+        top.shapes(layer["metal4_text"]).insert(db.DText(net, db.DTrans(db.DVector(x, upper))))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
