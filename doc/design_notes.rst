@@ -211,14 +211,48 @@ drain (da beside TAP, db beside REF, 34 fF each), and the kick came to
 1.285 mV in the same run (a park 5 mV below the upper trip, case 3 of the
 function bench, run alone).
 
-**The drawn bank's wiring slows every comparator.** Magic finds about 200 fF
-of wiring on each latch node (outa300, outb300), 100 fF on node x of each
-output stage and 125 fF on each tail, because the tracks cross the whole load
-array and run up the spines. The latch nodes were sized for under 0.3 pF in
-all. At the slow corner the step bench gave 90.0 us in slow mode and 9.2 us in
-fast mode on the extracted bank, against 23.5 and 2.7 us on the schematic. Both
-rows still hold, but with little margin in slow mode. A more compact load array
-with the output stage beside it is the fix.
+**The drawn bank's wiring slowed every comparator.** In the first layout each
+row of units had a Metal2 track per net across the whole row, and every net ran
+out to a Metal3 spine at the bank's edge. Magic found about 200 fF on each latch
+node, 100 fF on node x and 125 fF on each tail, and OUTA and OUTB ran side by
+side over 100 fF. The step bench at tt gave 65.3 us in slow mode and 6.88 us in
+fast mode on the extracted bank against 16.8 and 2.20 us on the schematic, and
+94.98 us at ss, 3.6 V, 0 °C.
+
+The bank is now drawn with each channel's nets inside the channel. The load and
+tail units stand in columns with one Metal2 track per net up each column, the
+drain track right over the drain contacts so that no stub crosses a gate, and a
+Metal3 strap joins the columns. The output-stage mirrors e and f stand in the
+load columns, the cascodes have a row of their own over the pairs, and nets that
+join blocks climb on Metal4 risers within the channel. Only ports and rails
+reach the spines. A load column holds the drains of one side, and its gate
+track passes over gates of its own net only. The capacitance that Magic
+extracts (``signoff extract``, summed over each node's capacitors) on the
+high-impedance nodes of channel 300, where the other channels match within
+0.1 fF:
+
+==============  =============  =============
+Node            Before (fF)    After (fF)
+==============  =============  =============
+OUTA            197.0          42.6
+OUTB            216.8          42.4
+x               101.4          4.9
+xa              83.9           7.7
+tail            126.5          39.2
+da / db         79.7 / 62.3    19.4 / 20.1
+OUTA to OUTB    102.5          4.6
+==============  =============  =============
+
+About 19 fF of the 42.6 fF on OUTA is the gate poly of the 15 units that OUTA
+drives, where it runs past their channels (the PCell's 0.18 um end caps along
+each 10 um gate, counted with Magic's own area and fringe coefficients). That
+part is the same in any placement of these units, so the metal on each latch
+node is about 24 fF. OUTA and OUTB now see the same neighbours: 4.6 fF to each
+other, 2.1 and 2.5 fF to VSS, 1.2 and 1.3 fF to their own pair drain, 0.9 and
+1.0 fF to VCAS. The step bench at tt on the extracted bank now gives 20.14 us
+in slow mode and 2.555 us in fast mode (1.20 and 1.16 times the schematic),
+and 28.03 and 3.235 us at ss, 3.6 V, 0 °C (``signoff sim`` of the step bench,
+without samples).
 
 **The extracted bank doubles the simulation time.** The drawn bank has 312
 transistors against 146 in the first schematic, which had the 23 fast-mode
@@ -483,8 +517,33 @@ sf_cold with 20 us steps on its ramps.
 
 **A ``.param`` named m broke ``save $keep``.** In the parks bench the
 ``save`` of a list held in a control variable gave "no data saved" as long as
-the deck had a parameter m. The bench names its parameters centre, upper and
-lower and lists its vectors in full.
+the deck had a parameter m. The bench names no parameter m.
+
+**The parks sat against the fast-mode trips.** Each SPEED-toggle park lay
+5 mV inside a fast-mode trip, and the bench judged only the kick, so a park
+could lie past the trip of the mode that SPEED entered. At the fast corner the
+slow-mode window lies about 1.2 mV inside the fast-mode one. The parks bench
+now finds the standing trips of both modes as the trip benches do, and parks
+5 mV inside each, starting in the other mode, so that SPEED's first change
+enters the mode whose trip the park is against. Each change is judged by the
+distance left at the pin between the moved input and the trip of the mode
+entered (``speed_toggle_margin``). The first version of the deck took the
+falling trip's lag with the wrong sign, and the post caught it as three parks
+1.8 to 2.3 mV off their targets.
+
+**A latched comparator's channel charge moves the taps at each SPEED change.**
+At the fast corner a park 5 mV below the 4.40 V fast-mode rising trip came
+0.42 mV past the slow-mode trip when SPEED fell. The kick at the 4.40 V input
+is about 1.15 mV (4.2 mV at the pin) at every park, the centres included. A
+scratch run with sense sources in the taps (fast corner, schematic, pin at
+4.417 V) found 97 fC leaving the 3.00 V comparator's pair into TAP300 and
+9 fC into TAP425 when SPEED fell, because those comparators are latched high
+and all their tail runs in the TAP side. TAP300 jumped 1.22 mV, TAP425 and
+TAP440 2.26 mV, REF440 only 1.24 mV, since VREF does not move. The REF filters
+match a tap's own pair charge only. The cure is less channel charge in the
+pairs, which the start-up repair needs as well, so ``speed_toggle_margin``
+stays pending until then.
+
 
 Model
 -----

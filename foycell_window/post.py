@@ -16,18 +16,29 @@ from foycell_window import measure
 OUTPUTS = ("300", "425", "440")
 TARGETS = {"300": 3.00, "425": 4.25, "440": 4.40}
 RATIOS = {"300": 374 / 935, "425": 264 / 935, "440": 255 / 935}
-# timing of the function bench's runs: ramps turn at RAMP_TURN, and the edges run
-# steps the pin down at BROWN_OUT, to 0 V at DROP and up at HOT_PLUG
+# timing of the function bench's runs: ramps turn at RAMP_TURN, and the edges run steps
+# the pin down at BROWN_OUT, to 0 V at DROP, up at HOT_PLUG and over 4.40 V at RETURN, lands
+# LANDING below the 3.00 V lower trip at LAND_LOW, drops at DROP_AGAIN and lands LANDING
+# above the 4.40 V upper trip at LAND_HIGH
 SETTLED = 12e-3
 RAMP_TURN = 32e-3
 BROWN_OUT = 12.5e-3
 DROP = 13.5e-3
 HOT_PLUG = 16.5e-3
+RETURN = 17.5e-3
+LAND_LOW = 18.5e-3
+DROP_AGAIN = 19.5e-3
+LAND_HIGH = 22.5e-3
+LANDING = 10e-3
+LANDING_DELAY = 20e-6
 
 # timing of the parks bench: each park starts PARK apart after SETTLED, holds still from
-# PARK_SETTLED into it, and has SPEED fall and rise at PARK_TOGGLES
+# PARK_SETTLED into it, and changes SPEED at PARK_TOGGLES, into the other mode and back.
+# Each case is (place, state, mode held before the first change); a place is the centre of
+# the fast-mode window or PARK_INSIDE inside a trip of the named mode.
 PARK = 4.5e-3
-PARK_CASES = (("centre", "low", 0), ("centre", "high", 1), ("rising", "low", 0), ("falling", "high", 1))
+PARK_CASES = (("centre", 0, "fast"), ("centre", 1, "fast"), ("rising slow", 0, "fast"),
+              ("rising fast", 0, "slow"), ("falling slow", 1, "fast"), ("falling fast", 1, "slow"))
 PARK_SETTLED = 1.65e-3
 PARK_TOGGLES = (2.3e-3, 3.3e-3)
 PARK_INSIDE = 5e-3
@@ -131,6 +142,25 @@ def check_edge(table, start, stop, expected, misses, name):
             misses.append(f"a{tag} made edges {found} on the {name} edge")
 
 
+def tap_error_after(table, instant, delay=20e-6):
+    """Largest comparator input error, at the pin, delay after the pin's step at instant."""
+    time = table["time"]
+    return max(abs(measure.value_at(time, input_error(table, tag), instant + delay)) / RATIOS[tag]
+               for tag in OUTPUTS)
+
+
+def check_landing(table, start, stop, tag, target, direction, misses, name):
+    """The pin lands on target, every output makes one edge that way, and tag's within LANDING_DELAY."""
+    pin = measure.value_at(table["time"], table["v(vbat)"], start + 50e-6)
+    if abs(pin - target) > 1e-3:
+        misses.append(f"the {name} put the pin at {pin:.4f} V, not {target:.4f} V")
+    check_edge(table, start, stop, {other: [direction] for other in OUTPUTS}, misses, name)
+    edges = [t for t, d in edges_between(table, tag, start, stop) if d == direction]
+    if edges and edges[0] - start > LANDING_DELAY:
+        misses.append(f"a{tag} took {1e6 * (edges[0] - start):.1f} us after the {name}")
+    return edges[0] - start if edges else None
+
+
 def function(folder):
     misses = []
     kicks = []
@@ -139,28 +169,78 @@ def function(folder):
         before = len(misses)
         kicks.append(check_ramp(table, SETTLED, RAMP_TURN, misses))
         misses[before:] = [f"{mode}-mode ramp: {miss}" for miss in misses[before:]]
+    trip_run = load(folder, "func_trips.txt")
+    if "v(cell)" not in trip_run:
+        raise measure.MeasureError("func_trips.txt has no column v(cell)")
+    found = trips(trip_run, [])
     table = load(folder, "func_edges.txt")
-    for tag in OUTPUTS:
-        if level_at(table, tag, BROWN_OUT - 10e-6) != 1:
-            misses.append(f"a{tag} was not high at 4.40 V before the brown-out edge")
+    for instant, name in ((BROWN_OUT, "brown-out"), (LAND_LOW, "landing below 3.00 V")):
+        for tag in OUTPUTS:
+            if level_at(table, tag, instant - 10e-6) != 1:
+                misses.append(f"a{tag} was not high at 4.40 V before the {name} edge")
     check_edge(table, BROWN_OUT, DROP, {"300": [-1], "425": [-1], "440": [-1]}, misses, "brown-out")
     check_edge(table, DROP, HOT_PLUG, {"300": [], "425": [], "440": []}, misses, "drop to 0 V")
-    check_edge(table, HOT_PLUG, table["time"][-1], {"300": [1], "425": [], "440": []}, misses, "hot-plug")
+    check_edge(table, HOT_PLUG, RETURN, {"300": [1], "425": [], "440": []}, misses, "hot-plug")
+    check_edge(table, RETURN, LAND_LOW, {"300": [], "425": [1], "440": [1]}, misses, "return to 4.5 V")
+    landings = ((LAND_LOW, DROP_AGAIN, "300", found[("300", -1)] - LANDING, -1, "landing below 3.00 V"),
+                (LAND_HIGH, table["time"][-1], "440", found[("440", 1)] + LANDING, 1, "landing above 4.40 V"))
+    for start, stop, tag, target, direction, name in landings:
+        delay = check_landing(table, start, stop, tag, target, direction, misses, name)
+        if delay is not None:
+            print(f"note: a{tag} followed the {name} in {1e6 * delay:.2f} us")
+    check_edge(table, DROP_AGAIN, LAND_HIGH, {"300": [], "425": [], "440": []}, misses, "second drop to 0 V")
+    errors = []
+    for instant, name in ((BROWN_OUT, "brown-out"), (DROP, "drop"), (HOT_PLUG, "hot-plug"), (RETURN, "return"),
+                          (LAND_LOW, "landing below 3.00 V"), (DROP_AGAIN, "second drop"),
+                          (LAND_HIGH, "landing above 4.40 V")):
+        errors.append(tap_error_after(table, instant))
+        print(f"note: 20 us after the {name}, the inputs are off by {1e3 * errors[-1]:.3f} mV at the pin, at most")
     for miss in misses:
         print(f"miss: {miss}")
     print(f"clean = {0 if misses else 1}")
     print(f"kick_mv = {1e3 * max(kicks):.4g}")
+    print(f"tap_error_20us_mv = {1e3 * max(errors):.4g}")
 
 
 def park_targets(trips):
-    """Pin voltage of each park of one comparator, from its (rising, falling) trip."""
-    rising, falling = trips
-    centre = 0.5 * (rising + falling)
-    return {"centre": centre, "rising": rising - PARK_INSIDE, "falling": falling + PARK_INSIDE}
+    """Pin voltage of each park of one comparator, from its {mode: (rising, falling)} standing trips."""
+    targets = {"centre": 0.5 * sum(trips["fast"])}
+    for mode, (rising, falling) in trips.items():
+        targets[f"rising {mode}"] = rising - PARK_INSIDE
+        targets[f"falling {mode}"] = falling + PARK_INSIDE
+    return targets
 
 
-def check_park(table, tag, start, target, state, misses, name):
-    """The parked pin is on its target, no output moves, and the output holds its state; the kick."""
+def other_mode(mode):
+    return "fast" if mode == "slow" else "slow"
+
+
+def toggle_margin(table, tag, instant, state, trip, span=0.9e-3, before=50e-6):
+    """The largest input move after a SPEED change, and the distance then left to the trip, at the pin.
+
+    The input move is taken against its value just before the change. A parked low output
+    is judged against the rising trip of the mode entered, a high one against the falling.
+    """
+    time = table["time"]
+    error = input_error(table, tag)
+    base = measure.value_at(time, error, instant - before)
+    mask = (time >= instant) & (time <= instant + span)
+    if not mask.any():
+        raise measure.MeasureError(f"park_{tag}.txt ends before the SPEED change at {instant:.6g} s")
+    moves = error[mask] - base
+    pin = measure.value_at(time, table["v(vbat)"], instant)
+    if state == 0:
+        left = trip[0] - (pin + max(float(moves.max()), 0.0) / RATIOS[tag])
+    else:
+        left = (pin + min(float(moves.min()), 0.0) / RATIOS[tag]) - trip[1]
+    return float(np.max(np.abs(moves))), left
+
+
+def check_park(table, tag, start, target, state, mode, trips, misses, name):
+    """The parked pin is on its target, no output moves and the output holds its state.
+
+    Gives the largest kick and the least distance left to the trip of the mode entered.
+    """
     settled, stop = start + PARK_SETTLED, start + PARK
     toggles = [start + toggle for toggle in PARK_TOGGLES]
     pin = measure.value_at(table["time"], table["v(vbat)"], toggles[0])
@@ -172,29 +252,45 @@ def check_park(table, tag, start, target, state, misses, name):
         moved = edges_between(table, other, settled, stop)
         if moved:
             misses.append(f"{name}: a{other} moved {len(moved)} times")
-    return max(kick_after(table, toggle, 0.9e-3, [tag], before=50e-6) for toggle in toggles)
+    kicks, margins = [], []
+    for instant, entered in zip(toggles, (other_mode(mode), mode)):
+        kick, left = toggle_margin(table, tag, instant, state, trips[entered])
+        kicks.append(kick)
+        margins.append(left)
+    return max(kicks), min(margins)
 
 
 def parks(folder):
     misses = []
-    table = load(folder, "park_trips.txt")
-    if "v(cell)" not in table:
-        raise measure.MeasureError("park_trips.txt has no column v(cell)")
-    passes = ramp_trips(table, [])
-    kicks = []
+    notes = []
+    found = {}
+    for mode in ("slow", "fast"):
+        table = load(folder, f"park_trips_{mode}.txt")
+        if "v(cell)" not in table:
+            raise measure.MeasureError(f"park_trips_{mode}.txt has no column v(cell)")
+        found[mode] = trips(table, [])
+    kicks, margins = [], []
     for tag in OUTPUTS:
-        if len(passes.get((tag, 1), [])) != 1 or len(passes.get((tag, -1), [])) != 1:
-            raise measure.MeasureError(f"no single slow ramp each way through {TARGETS[tag]} V")
-        targets = park_targets((passes[(tag, 1)][0][1], passes[(tag, -1)][0][1]))
+        own = {mode: (found[mode][(tag, 1)], found[mode][(tag, -1)]) for mode in found}
+        targets = park_targets(own)
         table = load(folder, f"park_{tag}.txt")
-        for index, (where, side, state) in enumerate(PARK_CASES):
-            place = "the centre" if where == "centre" else f"the {where} trip"
-            name = f"a{tag} parked at {place} from {'below' if side == 'low' else 'above'}"
-            kicks.append(check_park(table, tag, SETTLED + index * PARK, targets[where], state, misses, name))
+        least = None
+        for index, (place, state, mode) in enumerate(PARK_CASES):
+            where = "the centre" if place == "centre" else f"{1e3 * PARK_INSIDE:g} mV inside the {place}-mode trip"
+            name = f"a{tag} parked at {where} from {'above' if state else 'below'}"
+            kick, left = check_park(table, tag, SETTLED + index * PARK, targets[place], state, mode, own,
+                                    misses, name)
+            kicks.append(kick)
+            margins.append(left)
+            least = left if least is None else min(least, left)
+        notes.append(f"a{tag}: {1e3 * least:.2f} mV left at the pin to the trip of the mode entered, at least")
+    for note in notes:
+        print(f"note: {note}")
     for miss in misses:
         print(f"miss: {miss}")
     print(f"clean = {0 if misses else 1}")
     print(f"speed_kick_mv = {1e3 * max(kicks):.4g}")
+    print(f"speed_toggle_margin_mv = {1e3 * min(margins):.4g}")
 
 
 def slow_segments(time, vbat, fastest=50.0, slowest=0.5):

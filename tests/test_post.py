@@ -523,27 +523,51 @@ def function_ramp(glitch_at=None):
     return with_taps(table_for(time, vbat, outputs))
 
 
-def function_edges(brown_out=("300", "425", "440"), drop_edge=None):
-    """The edges run: every output high at 4.40 V, low after the brown-out, ABOVE_3V00 up after the hot-plug."""
-    time = np.linspace(0.0, 17.5e-3, 35001)
-    vbat = np.interp(time, [0, 11e-3, 11.1e-3, post.BROWN_OUT, post.BROWN_OUT + 1e-7, post.DROP, post.DROP + 1e-7,
-                            post.HOT_PLUG, post.HOT_PLUG + 1e-7], [4.5, 4.5, 4.4, 4.4, 2.7, 2.7, 0, 0, 3.7])
+# standing fast-mode trips of the function bench's trip run
+FUNCTION_TRIPS = {"300": (3.012, 2.988), "425": (4.270, 4.232), "440": (4.421, 4.383)}
+
+
+def function_edges(brown_out=("300", "425", "440"), drop_edge=None, late=0.0, tap_errors=None):
+    """The edges run: every output high at 4.40 V, low after the brown-out, ABOVE_3V00 up after the
+    hot-plug, all high again, then the landings 10 mV past the 3.00 V lower and 4.40 V upper trips.
+
+    late delays ABOVE_3V00's edge on the low landing, and tap_errors maps a tag to a tap error,
+    in volts at the pin, that lasts for 30 us after the brown-out.
+    """
+    found = post.trips(trip_table(FUNCTION_TRIPS, rates=(7.0, 14.0)), [])
+    low, high = found[("300", -1)] - post.LANDING, found[("440", 1)] + post.LANDING
+    time = np.linspace(0.0, 23.5e-3, 47001)
+    knots = [(0, 4.5), (11e-3, 4.5), (11.1e-3, 4.4), (post.BROWN_OUT, 4.4), (post.BROWN_OUT + 1e-7, 2.7),
+             (post.DROP, 2.7), (post.DROP + 1e-7, 0), (post.HOT_PLUG, 0), (post.HOT_PLUG + 1e-7, 3.7),
+             (post.RETURN, 3.7), (post.RETURN + 1e-7, 4.5), (18e-3, 4.5), (18.1e-3, 4.4), (post.LAND_LOW, 4.4),
+             (post.LAND_LOW + 1e-7, low), (post.DROP_AGAIN, low), (post.DROP_AGAIN + 1e-7, 0),
+             (post.LAND_HIGH, 0), (post.LAND_HIGH + 1e-7, high)]
+    vbat = np.interp(time, *zip(*knots))
     outputs = {}
     for tag in post.OUTPUTS:
         rises = [1e-3]
         falls = [post.BROWN_OUT + 5e-6] if tag in brown_out else [post.DROP + 5e-6]
         if tag == "300":
             rises.append(post.HOT_PLUG + 5e-6)
+        else:
+            rises.append(post.RETURN + 5e-6)
         if tag == drop_edge:
             rises.append(post.DROP + 0.5e-3)
             falls.append(post.DROP + 0.6e-3)
+        falls.append(post.LAND_LOW + 5e-6 + (late if tag == "300" else 0.0))
+        rises.append(post.LAND_HIGH + 5e-6)
         outputs[tag] = logic(time, rises, falls)
-    return with_taps(table_for(time, vbat, outputs))
+    table = with_taps(table_for(time, vbat, outputs))
+    off = (time > post.BROWN_OUT) & (time < post.BROWN_OUT + 30e-6)
+    for tag, error in (tap_errors or {}).items():
+        table[post.tap(tag)] = table[post.tap(tag)] + error * post.RATIOS[tag] * off
+    return table
 
 
 def write_function(folder, ramps=None, edges=None):
     for mode in ("slow", "fast"):
         write_table(folder, f"func_ramp_{mode}.txt", (ramps or {}).get(mode, function_ramp()), FUNCTION_COLUMNS)
+    write_table(folder, "func_trips.txt", trip_table(FUNCTION_TRIPS, rates=(7.0, 14.0)), TRIP_COLUMNS)
     write_table(folder, "func_edges.txt", edges if edges is not None else function_edges(), FUNCTION_COLUMNS)
 
 
@@ -572,44 +596,66 @@ def test_function_judges_each_edge_alone(tmp_path, capsys, edges, words):
     assert words in out
 
 
-def test_function_fails_on_a_missing_run(tmp_path):
+@pytest.mark.parametrize("missing", ["func_edges.txt", "func_trips.txt"])
+def test_function_fails_on_a_missing_run(tmp_path, missing):
     write_function(tmp_path)
-    (tmp_path / "func_edges.txt").unlink()
+    (tmp_path / missing).unlink()
     assert post.main(["post.py", "function", str(tmp_path)]) == 1
 
 
-def park_files(folder, trips, moved=None, offset=0.0, kick=0.0):
-    """A trips run with one slow ramp each way per threshold, and the parks of every output.
+def test_a_landing_followed_late_is_a_miss(tmp_path, capsys):
+    write_function(tmp_path, edges=function_edges(late=25e-6))
+    post.function(tmp_path)
+    out = capsys.readouterr().out
+    assert printed_figures(out)["clean"] == "0"
+    assert "a300 took 30.0 us after the landing below 3.00 V" in out
 
-    moved names an output that switches inside one park, offset shifts every park's pin, and
-    kick moves the parked input by that many volts for 0.1 ms after each SPEED change.
+
+def test_landings_in_time_are_clean(tmp_path, capsys):
+    write_function(tmp_path, edges=function_edges(late=10e-6))
+    post.function(tmp_path)
+    out = capsys.readouterr().out
+    assert printed_figures(out)["clean"] == "1"
+    assert "note: a300 followed the landing below 3.00 V in 15.00 us" in out
+
+
+@pytest.mark.parametrize("errors", [{"300": 3e-3, "440": -1e-3}, {"300": 1e-3, "440": -3e-3}])
+def test_the_tap_error_20_us_after_a_step(tmp_path, capsys, errors):
+    write_function(tmp_path, edges=function_edges(tap_errors=errors))
+    post.function(tmp_path)
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["tap_error_20us_mv"]) == pytest.approx(3.0, abs=0.01)
+
+
+def test_the_tap_error_is_small_when_the_taps_follow(tmp_path, capsys):
+    write_function(tmp_path)
+    post.function(tmp_path)
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["tap_error_20us_mv"]) < 0.01
+
+
+def park_files(folder, trips, moved=None, offset=0.0, kicks=None):
+    """Trip runs in both modes, and the parks of every output.
+
+    trips maps mode to {tag: standing (rising, falling)}. moved names an output that switches
+    inside one park, offset shifts every park's pin, and kicks maps a tag to a move of its
+    tap, in volts, for 0.1 ms after each SPEED change.
     """
-    columns = ["time", "v(vdd)", "v(cell)", "v(vbat)"] + [post.output(tag) for tag in post.OUTPUTS]
-    points = [(0.0, 2.85), (post.SETTLED, 2.85)]
-    edges_at = {tag: ([], []) for tag in post.OUTPUTS}
-    for tag, target in post.TARGETS.items():
-        rising, falling = trips[tag]
-        for volts, speed in ((target - 0.006, 100.0), (target + 0.044, 3.5)):
-            points.append((points[-1][0] + abs(volts - points[-1][1]) / speed, volts))
-        edges_at[tag][0].append(points[-2][0] + (rising - (target - 0.006)) / 3.5)
-        for volts, speed in ((target + 0.006, 100.0), (target - 0.044, 3.5)):
-            points.append((points[-1][0] + abs(volts - points[-1][1]) / speed, volts))
-        edges_at[tag][1].append(points[-2][0] + (target + 0.006 - falling) / 3.5)
-    knots_t, knots_v = zip(*points)
-    time = np.linspace(0.0, knots_t[-1], 60001)
-    vbat = np.interp(time, knots_t, knots_v)
-    table = table_for(time, vbat, {tag: logic(time, *edges_at[tag]) for tag in post.OUTPUTS})
-    table["v(cell)"] = vbat
-    write_table(folder, "park_trips.txt", table, columns)
+    found = {}
+    for mode, rates in (("slow", (4.0, 8.0)), ("fast", (7.0, 14.0))):
+        table = trip_table(trips[mode], rates=rates)
+        write_table(folder, f"park_trips_{mode}.txt", table, TRIP_COLUMNS)
+        # the bench parks where its own trip runs say, as the post reads them
+        found[mode] = post.trips(table, [])
     for tag in post.OUTPUTS:
-        targets = post.park_targets(trips[tag])
-        time = np.linspace(0.0, post.SETTLED + 4 * post.PARK, 60001)
+        targets = post.park_targets({mode: (found[mode][(tag, 1)], found[mode][(tag, -1)]) for mode in found})
+        time = np.linspace(0.0, post.SETTLED + len(post.PARK_CASES) * post.PARK, 60001)
         vbat = np.zeros_like(time)
         state = np.zeros_like(time)
-        for index, (where, _, level) in enumerate(post.PARK_CASES):
+        for index, (place, level, _) in enumerate(post.PARK_CASES):
             # the output takes its state during the move that starts each park
             start = post.SETTLED + index * post.PARK
-            vbat[time >= start] = targets[where] + offset
+            vbat[time >= start] = targets[place] + offset
             state[time >= start + 0.5e-3] = level
         vbat[time < post.SETTLED] = targets["centre"] - 0.06
         outputs = {other: np.zeros_like(time) for other in post.OUTPUTS}
@@ -622,19 +668,51 @@ def park_files(folder, trips, moved=None, offset=0.0, kick=0.0):
             for toggle in post.PARK_TOGGLES:
                 at = post.SETTLED + index * post.PARK + toggle
                 pulse = (time > at) & (time < at + 0.1e-3)
-                park[post.tap(tag)] = park[post.tap(tag)] + kick * pulse
+                park[post.tap(tag)] = park[post.tap(tag)] + (kicks or {}).get(tag, 0.0) * pulse
         write_table(folder, f"park_{tag}.txt", park, FUNCTION_COLUMNS)
 
 
-PARK_TRIPS = {"300": (3.012, 2.988), "425": (4.270, 4.232), "440": (4.421, 4.383)}
+# standing trips; the fast-mode window lies 1 mV inside the slow-mode one at each end
+PARK_TRIPS = {"slow": {"300": (3.013, 2.987), "425": (4.271, 4.231), "440": (4.422, 4.382)},
+              "fast": {"300": (3.012, 2.988), "425": (4.270, 4.232), "440": (4.421, 4.383)}}
 
 
-def test_parks_are_clean_and_give_the_kick(tmp_path, capsys):
-    park_files(tmp_path, PARK_TRIPS, kick=0.8e-3)
+def test_parks_are_clean_and_give_the_kick_and_the_margin(tmp_path, capsys):
+    park_files(tmp_path, PARK_TRIPS, kicks={"300": 0.8e-3})
     post.parks(tmp_path)
     printed = printed_figures(capsys.readouterr().out)
     assert printed["clean"] == "1"
     assert float(printed["speed_kick_mv"]) == pytest.approx(0.8, rel=1e-3)
+    # parked 5 mV under the slow-mode rising trip, then entering fast mode: 4 mV, less 2 mV of kick
+    assert float(printed["speed_toggle_margin_mv"]) == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("kicks, margin", [({"300": 0.8e-3, "440": 0.4e-3}, 2.0),
+                                           ({"300": 0.4e-3, "440": 0.8e-3}, 4.0 - 0.8 / post.RATIOS["440"])])
+def test_the_margin_is_the_least_over_every_comparator(tmp_path, capsys, kicks, margin):
+    park_files(tmp_path, PARK_TRIPS, kicks=kicks)
+    post.parks(tmp_path)
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["speed_toggle_margin_mv"]) == pytest.approx(margin, abs=0.02)
+    assert float(printed["speed_kick_mv"]) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_a_kick_down_counts_against_a_falling_trip(tmp_path, capsys):
+    park_files(tmp_path, PARK_TRIPS, kicks={"425": -0.5e-3})
+    post.parks(tmp_path)
+    printed = printed_figures(capsys.readouterr().out)
+    # parked 5 mV over the slow-mode falling trip, then entering fast mode: 4 mV, less the kick
+    assert float(printed["speed_toggle_margin_mv"]) == pytest.approx(4.0 - 0.5 / post.RATIOS["425"], abs=0.02)
+
+
+def test_a_kick_past_the_trip_entered_gives_a_negative_margin(tmp_path, capsys):
+    park_files(tmp_path, PARK_TRIPS, kicks={"300": 2.2e-3})
+    post.parks(tmp_path)
+    out = capsys.readouterr().out
+    # no output moved, so the parks stay clean; the kick of 5.5 mV at the pin passes the trip
+    assert printed_figures(out)["clean"] == "1"
+    assert float(printed_figures(out)["speed_toggle_margin_mv"]) == pytest.approx(-1.5, abs=0.02)
+    assert "note: a300: -1.50 mV left at the pin to the trip of the mode entered, at least" in out
 
 
 def test_a_park_in_which_an_output_moves_is_a_miss(tmp_path, capsys):
@@ -651,12 +729,13 @@ def test_a_park_off_its_target_is_a_miss(tmp_path, capsys):
     post.parks(tmp_path)
     out = capsys.readouterr().out
     assert printed_figures(out)["clean"] == "0"
-    assert "a300 parked at the rising trip from below: the pin is at 3.0090 V, not 3.0070 V" in out
+    assert "a300 parked at 5 mV inside the rising slow-mode trip from below: the pin is at 3.0090 V, not 3.0070 V" in out
 
 
-def test_parks_fail_on_a_missing_run(tmp_path):
+@pytest.mark.parametrize("missing", ["park_440.txt", "park_trips_slow.txt"])
+def test_parks_fail_on_a_missing_run(tmp_path, missing):
     park_files(tmp_path, PARK_TRIPS)
-    (tmp_path / "park_440.txt").unlink()
+    (tmp_path / missing).unlink()
     assert post.main(["post.py", "parks", str(tmp_path)]) == 1
 
 
