@@ -515,6 +515,13 @@ help, and 1 us SPEED edges let the step runs pass with 2.5 times the time
 points. The function bench keeps 1e-17 C, with which it ran at tt, slow, fast and
 sf_cold with 20 us steps on its ramps.
 
+**Slow-mode trip runs take 100 us steps.** The slow ramps held the trip_slow
+runs to 50 us steps for a third of their time points. With 100 us the run at
+tt took 3317 time points against 4440 (30 s against 37 s), its hysteresis moved
+by 0.014 mV at most and its centres not at all, and all 93 runs of the bench
+(30 samples and the nominal run at tt, slow and fast) finished with one edge
+per crossing. Fast-mode runs keep 20 us steps.
+
 **A ``.param`` named m broke ``save $keep``.** In the parks bench the
 ``save`` of a list held in a control variable gave "no data saved" as long as
 the deck had a parameter m. The bench names no parameter m.
