@@ -186,7 +186,7 @@ from VDD at 0 V and the standing hysteresis.
 .. figure:: figures/bank_layout.png
 
    The drawn comparator bank (``layout/bank.py``, picture by
-   ``layout/plot.py``), channel 300 at the bottom. It is 118 by 365 um.
+   ``layout/plot.py``), channel 300 at the bottom. It is 58 by 423 um.
 
 Application notes
 -----------------

@@ -49,17 +49,22 @@ n-tap ring, and all of it sits in thick oxide.
 | Group | Drawn as | Matching |
 |---|---|---|
 | Input pair | 8 fingers of 20/4 um in two rows | ABBA over BAAB, common centroid, a dummy at each row end |
-| Cascodes | 4 fingers of 10/2 um in two rows | AB over BA, a dummy at each row end |
-| Load units and output mirrors | 30 units of 1/10 um in 5 rows of 6 | 2D common centroid (diode, cross-coupled and mirror units of both sides centred to within 0.07 of a unit pitch), a dummy at each row end |
-| Tail mirror | 26 units of 1/8 um and one inner dummy in 3 rows of 9 | Reference unit in the centre with the two slow-mode units above and below it, a dummy at each row end |
-| Output stage NMOS, SPEED switch | 1/4 um mirror, short switches | Mirror pair between dummies, the 4 um SPEED switch between dummies |
+| Cascodes | 4 fingers of 10/2 um in a row over the pairs | AABB, mirrored about the middle, a dummy at each end |
+| Load units and output mirrors | 30 units of 1/10 um in 4 columns of 9, with 4 inner dummies | Side B's two columns mirror side A's about the middle (diode, cross-coupled and mirror units alike), a dummy at each column end |
+| Tail mirror | 26 units of 1/8 um and one inner dummy in 3 columns of 9 | Reference unit in the centre with the two slow-mode units above and below it, a dummy at each column end |
+| Output stage NMOS, SPEED switch | 1/4 um mirror, short switches | Mirror pair beside a dummy, the 4 um SPEED switch between dummies |
 
-Each device reaches horizontal Metal2 tracks above its row through Metal1
-stubs, and the tracks of a net join on a vertical Metal3 spine at the right.
-VDD, VSS, SPEED, EN, ENB and VCAS run on spines through every channel. Each
-NMOS row sits on its own substrate-tie rail, so every NMOS is within a few um
-of a tie. The ports are labelled on Metal3. The bank is 118 by 365 um
-(43,136 um2, the bank.area_um2 figure of `signoff run signoff/bank.toml`).
+The load and tail units stand in columns. Each net of a column has a vertical
+Metal2 track, the drains of a column share one track right over their
+contacts, and each gate track passes over gates of its own net only, so no
+stub of one latch node crosses the other's gates. Metal3 straps join the
+columns, and nets that join blocks of a channel climb on Metal4 risers inside
+the channel. Only ports and rails reach the Metal4 spines at the right, where
+the ports are labelled. Each latch node carries about 24 fF of metal, node x
+5 fF and the tail 39 fF (design notes). Each NMOS row and column sits on
+substrate-tie rails, so every NMOS is within a few um of a tie. The bank is 58
+by 423 um (24,685 um2, the bank.area_um2 figure of `signoff run
+signoff/bank.toml`).
 
 ![The drawn bank, channel 300 at the bottom](doc/figures/bank_layout.png)
 
