@@ -54,7 +54,7 @@ alterparam rtrip=1k
 option chgtol=1e-14
 reset
 let stop = trip_end
-tran 20u $&stop 0 20u
+tran 1u $&stop 0 20u
 let half = v(vdd)[length(v(vdd)) - 1]/2
 set half = "$&half"
 let up = -1

@@ -37,7 +37,44 @@ the lower side. Taking about 0.44 pF off each lower capacitor fixed it.
 sag 2 to 8 % below their final value and need 100 to 400 us to get within
 1 %, because the gate and string capacitance do not follow the MIM corner and
 cannot all be trimmed out. The benches wait 0.5 ms after every large pin move.
-This stays open for the corner work.
+
+**A large pin move left the taps off for milliseconds.** The MIM pairs put
+each tap at its share at once, but the string's body capacitance (39.8 fF for
+each 17-unit strip, the same at tt, slow and fast in the kit's model) then
+charged through the string and pulled the taps for milliseconds. At the fast
+corner the 3.00 V input was 13 mV off at the pin for 100 us after a move from
+4.40 to 2.975 V, and the 4.40 V input 183 mV off 20 us after a hot-plug from 0
+to 3.7 V. MIM bridges over sections of the string would follow the MIM corner
+(about 10 %) where the body capacitance does not. Instead 30 of the 59 strips
+now lie over an n-well tied to VBAT, more of them the higher they sit, so that
+each node's body capacitance divides like the resistors and no body charge
+flows through the string when the pin moves (under 1 fF per volt of pin at any
+tap). The comparator gates do not follow the MIM corner either, so shorted
+rhigh strips on the same well give each tap a capacitance to VBAT in the gates'
+proportion (0.36 pF on TAP300, 0.22 and 0.21 pF on the sub-taps), the TAP300
+pair is now a plain ratio match, and REF425 and REF440 take the sub-taps' new
+6.5 pF. This adds 2,320 um2 of MIM and 7,785 um2 of rhigh strips, and moves
+each tap's ratio by under 0.06 mV at the pin. The wells must be tied to VBAT
+alone, so their junction capacitance and leakage load only the pin.
+
+A scratch deck of the whole monitor moved the pin ten times inside 0 to 5.5 V
+through 100 ohm. The largest input error at the pin 20 us after a move
+(TAP300, TAP425, TAP440) went from 30, 234 and 246 mV to 8.6, 3.4 and 4.1 mV
+at tt, from 15, 189 and 200 mV to 5.5, 8.0 and 8.8 mV at the slow corner, and
+from 50, 272 and 285 mV to 13.5, 17.4 and 17.2 mV at the fast corner. For moves
+inside 0 to 4.41 V they are 1.6 to 3.8 mV on TAP300 and 3.3 to 7.6 mV on the
+sub-taps.
+
+**The taps still miss 2 mV 20 us after a large move.** What remains is the
+input pairs' gate charge, which no ratio in the ladder follows. The 3.00 V pair
+leaves saturation once TAP300 passes about 1.5 V (a pin of 3.75 V at the fast
+corner, 4.0 V at tt), and the sub-tap pairs above a pin of 5.0 to 5.25 V, so
+their gate charge is nonlinear and moves with the corner. Another trim of the
+sub-taps would only trade ss against ff. A pair with a quarter of the gate
+area, as the start-up repair needs, cuts this charge by four, so
+``tap_settling`` stays pending until then. REF425 and REF440 take a kick from
+their pairs' REF-side gates after a large move as well (about 19 mV at the pin
+at 5 us, 9 to 12 mV at 20 us), and the function bench counts it.
 
 Bias
 ----

@@ -142,11 +142,14 @@ def check_edge(table, start, stop, expected, misses, name):
             misses.append(f"a{tag} made edges {found} on the {name} edge")
 
 
-def tap_error_after(table, instant, delay=20e-6):
-    """Largest comparator input error, at the pin, delay after the pin's step at instant."""
-    time = table["time"]
-    return max(abs(measure.value_at(time, input_error(table, tag), instant + delay)) / RATIOS[tag]
-               for tag in OUTPUTS)
+def errors_after(table, instant, delay=20e-6):
+    """Largest tap error and largest input error (the tap's less its reference's), both at the pin,
+    delay after the pin's step at instant."""
+    time, at = table["time"], instant + delay
+    taps = [abs(measure.value_at(time, table[tap(tag)] - RATIOS[tag] * table["v(vbat)"], at)) / RATIOS[tag]
+            for tag in OUTPUTS]
+    inputs = [abs(measure.value_at(time, input_error(table, tag), at)) / RATIOS[tag] for tag in OUTPUTS]
+    return max(taps), max(inputs)
 
 
 def check_landing(table, start, stop, tag, target, direction, misses, name):
@@ -193,8 +196,10 @@ def function(folder):
     for instant, name in ((BROWN_OUT, "brown-out"), (DROP, "drop"), (HOT_PLUG, "hot-plug"), (RETURN, "return"),
                           (LAND_LOW, "landing below 3.00 V"), (DROP_AGAIN, "second drop"),
                           (LAND_HIGH, "landing above 4.40 V")):
-        errors.append(tap_error_after(table, instant))
-        print(f"note: 20 us after the {name}, the inputs are off by {1e3 * errors[-1]:.3f} mV at the pin, at most")
+        tap_off, input_off = errors_after(table, instant)
+        errors.append(tap_off)
+        print(f"note: 20 us after the {name}, the taps are off by {1e3 * tap_off:.3f} mV at the pin and the "
+              f"inputs by {1e3 * input_off:.3f} mV, at most")
     for miss in misses:
         print(f"miss: {miss}")
     print(f"clean = {0 if misses else 1}")

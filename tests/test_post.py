@@ -623,8 +623,20 @@ def test_landings_in_time_are_clean(tmp_path, capsys):
 def test_the_tap_error_20_us_after_a_step(tmp_path, capsys, errors):
     write_function(tmp_path, edges=function_edges(tap_errors=errors))
     post.function(tmp_path)
-    printed = printed_figures(capsys.readouterr().out)
-    assert float(printed["tap_error_20us_mv"]) == pytest.approx(3.0, abs=0.01)
+    out = capsys.readouterr().out
+    assert float(printed_figures(out)["tap_error_20us_mv"]) == pytest.approx(3.0, abs=0.01)
+    assert "20 us after the brown-out, the taps are off by 3.000 mV at the pin and the inputs by 3.000 mV" in out
+
+
+def test_a_reference_kick_counts_in_the_inputs_but_not_the_taps(tmp_path, capsys):
+    table = function_edges()
+    off = (table["time"] > post.HOT_PLUG) & (table["time"] < post.HOT_PLUG + 30e-6)
+    table["v(xdut.ref440)"] = table["v(xdut.ref440)"] + 2e-3 * post.RATIOS["440"] * off
+    write_function(tmp_path, edges=table)
+    post.function(tmp_path)
+    out = capsys.readouterr().out
+    assert float(printed_figures(out)["tap_error_20us_mv"]) < 0.01
+    assert "20 us after the hot-plug, the taps are off by 0.000 mV at the pin and the inputs by 2.000 mV" in out
 
 
 def test_the_tap_error_is_small_when_the_taps_follow(tmp_path, capsys):
