@@ -58,12 +58,16 @@ each tap's ratio by under 0.06 mV at the pin. The wells must be tied to VBAT
 alone, so their junction capacitance and leakage load only the pin.
 
 A scratch deck of the whole monitor moved the pin ten times inside 0 to 5.5 V
-through 100 ohm. The largest input error at the pin 20 us after a move
-(TAP300, TAP425, TAP440) went from 30, 234 and 246 mV to 8.6, 3.4 and 4.1 mV
-at tt, from 15, 189 and 200 mV to 5.5, 8.0 and 8.8 mV at the slow corner, and
-from 50, 272 and 285 mV to 13.5, 17.4 and 17.2 mV at the fast corner. For moves
-inside 0 to 4.41 V they are 1.6 to 3.8 mV on TAP300 and 3.3 to 7.6 mV on the
-sub-taps.
+through 100 ohm, in fast mode, and compared each tap with its DC value at the
+same pin. On the first bank layout the largest tap error at the pin 20 us
+after a move (TAP300, TAP425, TAP440) went from 30, 234 and 246 mV to 8.6, 3.4
+and 4.1 mV at tt, from 15, 189 and 200 mV to 5.5, 8.0 and 8.8 mV at the slow
+corner, and from 50, 272 and 285 mV to 13.5, 17.4 and 17.2 mV at the fast
+corner. The redrawn bank puts 47 fF less on each tap, and with the bottom
+plates trimmed for it the same deck gives 8.7, 5.1 and 5.9 mV at tt, 6.1, 7.6
+and 8.3 mV at the slow corner and 13.1, 10.7 and 10.5 mV at the fast corner.
+For moves inside 0 to 4.41 V the taps are within 1.6 to 3.3 mV (TAP300) and
+1.1 to 4.2 mV (sub-taps) at 20 us.
 
 **The taps still miss 2 mV 20 us after a large move.** What remains is the
 input pairs' gate charge, which no ratio in the ladder follows. The 3.00 V pair
