@@ -603,20 +603,14 @@ def test_function_fails_on_a_missing_run(tmp_path, missing):
     assert post.main(["post.py", "function", str(tmp_path)]) == 1
 
 
-def test_a_landing_followed_late_is_a_miss(tmp_path, capsys):
-    write_function(tmp_path, edges=function_edges(late=25e-6))
+@pytest.mark.parametrize("late, clean, words", [(25e-6, "0", "miss: a300 took 30.0 us after the landing below 3.00 V"),
+                                                 (10e-6, "1", "note: a300 followed the landing below 3.00 V in 15.00 us")])
+def test_a_landing_is_judged_against_20_us(tmp_path, capsys, late, clean, words):
+    write_function(tmp_path, edges=function_edges(late=late))
     post.function(tmp_path)
     out = capsys.readouterr().out
-    assert printed_figures(out)["clean"] == "0"
-    assert "a300 took 30.0 us after the landing below 3.00 V" in out
-
-
-def test_landings_in_time_are_clean(tmp_path, capsys):
-    write_function(tmp_path, edges=function_edges(late=10e-6))
-    post.function(tmp_path)
-    out = capsys.readouterr().out
-    assert printed_figures(out)["clean"] == "1"
-    assert "note: a300 followed the landing below 3.00 V in 15.00 us" in out
+    assert printed_figures(out)["clean"] == clean
+    assert words in out
 
 
 @pytest.mark.parametrize("errors", [{"300": 3e-3, "440": -1e-3}, {"300": 1e-3, "440": -3e-3}])
