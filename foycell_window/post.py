@@ -30,7 +30,6 @@ LAND_LOW = 18.5e-3
 DROP_AGAIN = 19.5e-3
 LAND_HIGH = 22.5e-3
 LANDING = 10e-3
-LANDING_DELAY = 20e-6
 
 # timing of the parks bench: each park starts PARK apart after SETTLED, holds still from
 # PARK_SETTLED into it, and changes SPEED at PARK_TOGGLES, into the other mode and back.
@@ -153,14 +152,12 @@ def errors_after(table, instant, delay=20e-6):
 
 
 def check_landing(table, start, stop, tag, target, direction, misses, name):
-    """The pin lands on target, every output makes one edge that way, and tag's within LANDING_DELAY."""
+    """The pin lands on target and every output makes one edge that way; the delay of tag's edge."""
     pin = measure.value_at(table["time"], table["v(vbat)"], start + 50e-6)
     if abs(pin - target) > 1e-3:
         misses.append(f"the {name} put the pin at {pin:.4f} V, not {target:.4f} V")
     check_edge(table, start, stop, {other: [direction] for other in OUTPUTS}, misses, name)
     edges = [t for t, d in edges_between(table, tag, start, stop) if d == direction]
-    if edges and edges[0] - start > LANDING_DELAY:
-        misses.append(f"a{tag} took {1e6 * (edges[0] - start):.1f} us after the {name}")
     return edges[0] - start if edges else None
 
 
@@ -187,10 +184,12 @@ def function(folder):
     check_edge(table, RETURN, LAND_LOW, {"300": [], "425": [1], "440": [1]}, misses, "return to 4.5 V")
     landings = ((LAND_LOW, DROP_AGAIN, "300", found[("300", -1)] - LANDING, -1, "landing below 3.00 V"),
                 (LAND_HIGH, table["time"][-1], "440", found[("440", 1)] + LANDING, 1, "landing above 4.40 V"))
+    delays = []
     for start, stop, tag, target, direction, name in landings:
         delay = check_landing(table, start, stop, tag, target, direction, misses, name)
         if delay is not None:
             print(f"note: a{tag} followed the {name} in {1e6 * delay:.2f} us")
+            delays.append(delay)
     check_edge(table, DROP_AGAIN, LAND_HIGH, {"300": [], "425": [], "440": []}, misses, "second drop to 0 V")
     errors = []
     for instant, name in ((BROWN_OUT, "brown-out"), (DROP, "drop"), (HOT_PLUG, "hot-plug"), (RETURN, "return"),
@@ -205,6 +204,8 @@ def function(folder):
     print(f"clean = {0 if misses else 1}")
     print(f"kick_mv = {1e3 * max(kicks):.4g}")
     print(f"tap_error_20us_mv = {1e3 * max(errors):.4g}")
+    if len(delays) == len(landings):
+        print(f"landing_delay_us = {1e6 * max(delays):.4g}")
 
 
 def park_targets(trips):

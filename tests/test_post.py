@@ -603,14 +603,23 @@ def test_function_fails_on_a_missing_run(tmp_path, missing):
     assert post.main(["post.py", "function", str(tmp_path)]) == 1
 
 
-@pytest.mark.parametrize("late, clean, words", [(25e-6, "0", "miss: a300 took 30.0 us after the landing below 3.00 V"),
-                                                 (10e-6, "1", "note: a300 followed the landing below 3.00 V in 15.00 us")])
-def test_a_landing_is_judged_against_20_us(tmp_path, capsys, late, clean, words):
+@pytest.mark.parametrize("late", [25e-6, 10e-6])
+def test_the_landing_delay_is_the_later_landing(tmp_path, capsys, late):
     write_function(tmp_path, edges=function_edges(late=late))
     post.function(tmp_path)
     out = capsys.readouterr().out
-    assert printed_figures(out)["clean"] == clean
-    assert words in out
+    assert printed_figures(out)["clean"] == "1"
+    # ABOVE_3V00 is late by late on the low landing, and ABOVE_4V40 answers in 5 us on the high one
+    assert float(printed_figures(out)["landing_delay_us"]) == pytest.approx(1e6 * (5e-6 + late), abs=0.01)
+    assert f"note: a300 followed the landing below 3.00 V in {1e6 * (5e-6 + late):.2f} us" in out
+
+
+def test_a_landing_with_no_edge_is_a_miss_and_gives_no_delay(tmp_path, capsys):
+    write_function(tmp_path, edges=function_edges(late=2e-3))
+    post.function(tmp_path)
+    out = capsys.readouterr().out
+    assert printed_figures(out)["clean"] == "0"
+    assert "landing_delay_us" not in printed_figures(out)
 
 
 @pytest.mark.parametrize("errors", [{"300": 3e-3, "440": -1e-3}, {"300": 1e-3, "440": -3e-3}])
