@@ -588,9 +588,10 @@ scratch run with sense sources in the taps (fast corner, schematic, pin at
 9 fC into TAP425 when SPEED fell, because those comparators are latched high
 and all their tail runs in the TAP side. TAP300 jumped 1.22 mV, TAP425 and
 TAP440 2.26 mV, REF440 only 1.24 mV, since VREF does not move. The REF filters
-match a tap's own pair charge only. The cure is less channel charge in the
-pairs, which the start-up repair needs as well, so ``speed_toggle_margin``
-stays pending until then.
+match a tap's own pair charge only. With the ladder's strip bodies split
+between VSS and VBAT (ladder notes) the same park keeps 0.02 mV, so
+``speed_toggle_margin`` is met with no room at the fast corner. The cure is
+less channel charge in the pairs, which the start-up repair needs as well.
 
 
 Model
