@@ -47,10 +47,12 @@ vpin pinsrc 0 pwl(0 {t0-0.06} {c0+0.5m} {t0-0.06} {c0+1.5m} {t0}
 + {c5} {t4} {c5+0.5m} {t5+0.06} {c5+1.5m} {t5} {c5+park} {t5})
 rpin pinsrc vbat {rpin}
 
-* Steps up to 20 us in fast mode and 100 us in slow mode, as in the trip benches, with the
-* truncation-error limit tightened from 7 to 1 and ngspice's default charge tolerance of
-* 1e-14 C. With the project's 1e-17 C the park runs stopped with timestep too small at a
-* SPEED edge, in the REF440 filter's resistor.
+* Steps up to 20 us in fast mode and 100 us in slow mode in the trip runs, as in the trip
+* benches, with the truncation-error limit tightened from 7 to 1 and ngspice's default
+* charge tolerance of 1e-14 C. With the project's 1e-17 C the park runs stopped with
+* timestep too small at a SPEED edge, in the REF440 filter's resistor. The park runs take
+* 10 us steps: their latches flip on 60 mV moves of the pin, and with 20 us one such flip
+* stopped a run at the slow corner.
 .options trtol=1 chgtol=1e-14 klu
 
 .include $ROOT/benches/fixture.inc
@@ -125,7 +127,7 @@ foreach k 300 425 440
   end
   alterparam centre = $&mid
   reset
-  tran 1u 39m 0 20u
+  tran 1u 39m 0 10u
   wrdata park_{$k}.txt $keep
 end
 .endc
