@@ -577,7 +577,11 @@ enters the mode whose trip the park is against. Each change is judged by the
 distance left at the pin between the moved input and the trip of the mode
 entered (``speed_toggle_margin``). The first version of the deck took the
 falling trip's lag with the wrong sign, and the post caught it as three parks
-1.8 to 2.3 mV off their targets.
+1.8 to 2.3 mV off their targets. With the ladder of the ladder notes, one park
+run at the slow corner stopped with "timestep too small" at a fast-mode latch
+flip on a 60 mV move of the pin between parks, with 20 us steps and also with
+the truncation-error limit at 7. The park runs now take 10 us steps and pass at
+tt, slow and fast, at about 40 % more time points.
 
 **A latched comparator's channel charge moves the taps at each SPEED change.**
 At the fast corner a park 5 mV below the 4.40 V fast-mode rising trip came
