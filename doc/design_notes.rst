@@ -563,6 +563,15 @@ by 0.014 mV at most and its centres not at all, and all 93 runs of the bench
 (30 samples and the nominal run at tt, slow and fast) finished with one edge
 per crossing. Fast-mode runs keep 20 us steps.
 
+**A fast-mode latch flip stopped a trip run at node vdd.** In the clean-clone
+run of commit ae5b6d4, one of the 93 trip_fast runs (slow corner, sample 15)
+stopped with "timestep too small" at node vdd as ABOVE_4V40 fell, with 20 us
+steps, as about one fast-mode flip in 300 had before with 50 us steps. The
+bench's supply was a source behind 10 ohm with nothing on the pin. With 100 pF
+of decoupling on VDD, as the chip's supply has, the same run finished with
+6374 time points (1 nF gave 6383, and 15 us steps without the capacitor 7697).
+Every bench that starts the monitor through ``benches/start.inc`` now has it.
+
 **A ``.param`` named m broke ``save $keep``.** In the parks bench the
 ``save`` of a list held in a control variable gave "no data saved" as long as
 the deck had a parameter m. The bench names no parameter m.
