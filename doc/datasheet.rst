@@ -10,7 +10,10 @@ sg13_hv devices of IHP SG13G2 only, runs from 3.0 to 3.6 V over 0 to 70 °C, is
 continuous-time and has no logic.
 
 An rhigh ladder of 935 equal units (75 MOhm at 27 °C) divides the pin so that
-each tap equals the 1.2 V reference exactly at its threshold. Three identical
+each tap equals the 1.2 V reference exactly at its threshold. MIM pairs make
+each tap follow a step of the pin at once, and half the strips lie over a well
+tied to the pin, so that the string's own capacitance divides like its
+resistors and draws no settling current through it. Three identical
 comparators compare the taps with the reference. Each is a cascoded NMOS pair
 in weak inversion with cross-coupled PMOS loads, and the loads' positive
 feedback (alpha = 7/6) sets the hysteresis. A 20 nA beta multiplier biases the

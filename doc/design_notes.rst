@@ -51,7 +51,8 @@ each node's body capacitance divides like the resistors and no body charge
 flows through the string when the pin moves (under 1 fF per volt of pin at any
 tap). The comparator gates do not follow the MIM corner either, so shorted
 rhigh strips on the same well give each tap a capacitance to VBAT in the gates'
-proportion (0.36 pF on TAP300, 0.22 and 0.21 pF on the sub-taps), the TAP300
+proportion (0.36 pF on TAP300, 0.22 and 0.21 pF on the sub-taps, one strip a
+tap), the TAP300
 pair is now a plain ratio match, and REF425 and REF440 take the sub-taps' new
 6.5 pF. This adds 2,320 um2 of MIM and 7,785 um2 of rhigh strips, and moves
 each tap's ratio by under 0.06 mV at the pin. The wells must be tied to VBAT
@@ -563,14 +564,17 @@ by 0.014 mV at most and its centres not at all, and all 93 runs of the bench
 (30 samples and the nominal run at tt, slow and fast) finished with one edge
 per crossing. Fast-mode runs keep 20 us steps.
 
-**A fast-mode latch flip stopped a trip run at node vdd.** In the clean-clone
-run of commit ae5b6d4, one of the 93 trip_fast runs (slow corner, sample 15)
-stopped with "timestep too small" at node vdd as ABOVE_4V40 fell, with 20 us
-steps, as about one fast-mode flip in 300 had before with 50 us steps. The
-bench's supply was a source behind 10 ohm with nothing on the pin. With 100 pF
-of decoupling on VDD, as the chip's supply has, the same run finished with
-6374 time points (1 nF gave 6383, and 15 us steps without the capacitor 7697).
-Every bench that starts the monitor through ``benches/start.inc`` now has it.
+**Latch flips stopped trip runs at node vdd.** In the clean-clone run of
+commit ae5b6d4, one of the 93 trip_fast runs (slow corner, sample 15) stopped
+with "timestep too small" at node vdd as ABOVE_4V40 fell, with 20 us steps, as
+about one fast-mode flip in 300 had before with 50 us steps. The bench's supply
+was a source behind 10 ohm with nothing on the pin. With 100 pF of decoupling
+on VDD the same run finished, but in the next clean-clone run (commit c1ecc44)
+one trip_slow run (slow corner, sample 18) stopped the same way at a slow-mode
+flip with 100 us steps. A larger transient iteration limit (itl4 = 50) did not
+help. With 1 nF, as a supply pin's decoupling may well be, both runs finish
+(as they do with 15 us and 50 us steps), and every bench that starts the monitor
+through ``benches/start.inc`` has it now.
 
 **A ``.param`` named m broke ``save $keep``.** In the parks bench the
 ``save`` of a list held in a control variable gave "no data saved" as long as

@@ -182,15 +182,25 @@ as it ran on commit 1b18233, whose every row the README lists.
        slow-mode delay was judged at ss, 3.0 V, 0 °C, where ss, 3.6 V, 0 °C
        is worse.
      - serious
-     - The delay rows are also judged at ss, 3.6 V, 0 °C. The bank's wiring
-       is not redrawn yet.
-     - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met, 94.98
-       and 9.472 us, with 5 us of margin in slow mode. The rewiring is open.
+     - The bank is redrawn with each channel's nets inside the channel: units
+       in columns with their tracks over the gates and drains, Metal3 straps,
+       Metal4 risers, and only ports and rails on the spines. OUTA carries
+       42.6 fF (about 24 fF of metal, the rest the load gates' poly), x 4.9 fF
+       and the tail 39.2 fF. The delay rows are also judged at ss, 3.6 V, 0 °C.
+     - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met, @DSH@
+       and @DFH@ us. The step bench at tt gives 1.20 and 1.16 times the
+       schematic's delays (design notes).
    * - A large pin move leaves TAP300 13 mV off at the pin for 100 us, so a
        brown-out landing 10 mV past the 3.00 V trip is seen 0.5 ms late.
      - serious
-     - Not mended yet: the ladder is still compensated by one pair at TAP300.
-     - Open. The function bench's brown-out lands 285 mV past every trip.
+     - The string's strip bodies are split between VSS and a VBAT well so that
+       their capacitance divides like the resistors, and shorted rhigh strips
+       balance the comparator gates. The function bench lands the pin 10 mV
+       past the 3.00 V lower trip after 4.40 V and past the 4.40 V upper trip
+       after 0 V, and gives the tap error 20 us after every step.
+     - ``landing_delay``: met at tt and fast, @LDS@ us at the slow corner, and
+       ``tap_settling``: @TS@ mV at worst against 2 mV. Both open: what remains
+       is the pairs' gate charge, which the start-up repair cuts.
    * - A fourth channel would take CI over 120 minutes on a machine with two
        cores.
      - minor
@@ -207,10 +217,13 @@ as it ran on commit 1b18233, whose every row the README lists.
        aims at ``supply_slow`` and was caught.
    * - A SPEED-toggle park can sit past the trip of the mode it enters.
      - minor
-     - Not mended yet: the parks bench still parks against the fast-mode trips
-       and judges the kick.
-     - Open. ``speed_toggle_clean`` and ``speed_toggle_kick`` on the parks
-       bench.
+     - The parks bench finds the standing trips of both modes and parks 5 mV
+       inside each, starting in the other mode, and judges the distance left
+       to the trip of the mode that SPEED enters.
+     - ``speed_toggle_margin``, ``speed_toggle_clean`` and
+       ``speed_toggle_kick``. Met, but with @STM@ mV left at the fast corner:
+       the latched comparators' channel charge moves TAP300 and the sub-taps
+       (design notes).
    * - The hysteresis rows included the ramp lag.
      - minor
      - The trip benches pass each band up at two rates and take the standing

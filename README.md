@@ -29,7 +29,7 @@ pin, so the ladder stays connected when the monitor is off.
 
 | Block | File | Contents |
 |---|---|---|
-| ladder | `cells/ladder.sp` | 935 rhigh units in 59 instances, taps at 374, 264 and 255 units. MIM pairs compensate TAP300 (45 and 63.6 pF) and each sub-tap, and REF425 and REF440 reach their comparators through an RC matched to their sub-taps. |
+| ladder | `cells/ladder.sp` | 935 rhigh units in 59 instances, taps at 374, 264 and 255 units. MIM pairs compensate TAP300 (45 and 65 pF) and each sub-tap, half the strips lie over a well on VBAT so that their body capacitance divides like the string, and REF425 and REF440 reach their comparators through an RC matched to their sub-taps. |
 | bias | `cells/bias.sp` | Weak-inversion beta multiplier, I = UT ln(8)/R = 20 nA, with start-up, EN power-down, three 20 nA outputs and VCAS (1.6 V). |
 | comparator | `cells/comparator.sp` | NMOS pair 80/4 um with cascodes, diode loads of 6 units and cross-coupled loads of 7 units (alpha = 7/6). |
 | output_stage | `cells/output_stage.sp` | Mirrors of the diode loads into one rail-to-rail node, an inverter, and the EN pull-down. |
@@ -203,12 +203,12 @@ and application notes.
 `signoff/pending` lists every figure not met yet and every part of the
 specification not built yet. Today that is the start-up row (outputs go to the
 wrong level for up to a few hundred microseconds after power-up, EN or a late
-VREF; three recorded repairs failed) and the fourth threshold with its four
-rows. Beyond the rows, the drawn bank is still 3 to 4 times slower than its
-schematic (its wiring puts about 200 fF on each latch node), so the slow-mode
-delay at ss, 3.6 V, 0 °C has 5 us of margin; a large pin move leaves TAP300
-off for milliseconds; and the SPEED-toggle parks sit against the fast-mode
-trips rather than those of the mode being entered. The corner crossings are in
+VREF; three recorded repairs failed), the fourth threshold with its four rows,
+and two rows of the project's own on large pin moves: 20 us after a large move
+a tap is still a few mV off at the pin where 2 mV is the aim, and at the slow
+corner an output whose trip the pin lands 10 mV past answers in 30 us rather
+than 20 us. Both come from the input pairs' gate charge, which the start-up
+repair cuts as well. The corner crossings are in
 `doc/crossings.rst`. The design notes (`doc/design_notes.rst`) keep each design
 failure met so far, and the design review (`doc/design_review.rst`) keeps the
 faults found in the plan and in later reviews with the runs that cover them.
