@@ -47,7 +47,7 @@ vpin pinsrc 0 pwl(0 {t0-0.06} {c0+0.5m} {t0-0.06} {c0+1.5m} {t0}
 + {c5} {t4} {c5+0.5m} {t5+0.06} {c5+1.5m} {t5} {c5+park} {t5})
 rpin pinsrc vbat {rpin}
 
-* Steps up to 20 us in fast mode and 100 us in slow mode in the trip runs, as in the trip
+* Steps up to 20 us in fast mode and 50 us in slow mode in the trip runs, as in the trip
 * benches, with the truncation-error limit tightened from 7 to 1 and ngspice's default
 * charge tolerance of 1e-14 C. With the project's 1e-17 C the park runs stopped with
 * timestep too small at a SPEED edge, in the REF440 filter's resistor. The park runs take
@@ -69,7 +69,7 @@ foreach fast 0 1
   if $fast = 0
     alterparam spd=0
     alterparam slow=4
-    let longest = 100u
+    let longest = 50u
     set mode = slow
   else
     alterparam spd=1

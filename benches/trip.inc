@@ -9,12 +9,12 @@ rspeed spsrc speed 1k
 .param rtrip=1k
 .include $ROOT/benches/trip_cell.inc
 
-* Steps up to 100 us in slow mode and 20 us in fast mode, whose faster latch must never be
+* Steps up to 50 us in slow mode and 20 us in fast mode, whose faster latch must never be
 * entered with a long step (ngspice then stops with timestep too small), and the
 * truncation-error limit tightened from 7 to 1 for the same reason. The charge tolerance
 * is ngspice's default of 1e-14 C: the project's 1e-17 C held every latch flip to steps of
 * a few hundred ns and doubled the run time, with the same trips within 0.01 mV at tt.
-.param longest={spd > 0.5 ? 20e-6 : 100e-6}
+.param longest={spd > 0.5 ? 20e-6 : 50e-6}
 .options trtol=1 chgtol=1e-14 klu
 .tran {longest} {s440 + band + 0.05m} 0 {longest}
 

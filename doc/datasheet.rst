@@ -142,7 +142,10 @@ with ``signoff sim`` at tt (typical MOS and passives, 3.3 V, 27 °C unless the
 curve sweeps it), on the extracted bank with the ladder and the bias block as
 schematics, and then draws the PNGs with ``foycell_window/plots.py``. The
 PNGs here were made at commit 5eb538d, with every bench starting the monitor
-from VDD at 0 V and the standing hysteresis.
+from VDD at 0 V and the standing hysteresis, but before the bank was redrawn
+and the ladder's strip bodies were split, so the delay curve shows the slower
+first layout (about 65 us in slow mode at tt against 20 us now). ``make plots``
+was not run again after that change.
 
 .. figure:: plots/trips_temperature.png
 
@@ -218,11 +221,23 @@ repairs are described in the design notes. Until it is mended, the charger
 must hold off for the settling time above.
 
 **Choosing SPEED.** Slow mode draws at most 0.36 uA and answers a ±100 mV step
-within 95 us at worst (ss, 3.6 V, 0 °C); fast mode draws at most 2.8 uA and
-answers within 9.5 us there. SPEED may change at any time: a change moves a
-parked comparator's input by 1.26 mV at most (parks bench), far inside the
-hysteresis, and no output moves. A step applied 5 us after SPEED rises meets
-the fast-mode delay.
+within @DSH@ us at worst (ss, 3.6 V, 0 °C); fast mode draws at most 2.8 uA and
+answers within @DFH@ us there. SPEED may change at any time, and no output
+moves (parks bench). A change moves a parked comparator's input by up to
+@KICK@ mV at the fast corner, mostly the channel charge that the comparators
+latched far from their thresholds release into TAP300 and TAP425. A comparator
+parked 5 mV inside a trip of the mode entered then keeps @STM@ mV of that
+distance at the fast corner, against 2.0 mV at tt, so a cell within 5 mV of a
+trip at 70 °C should not be read across a SPEED change. A step applied 5 us
+after SPEED rises meets the fast-mode delay.
+
+**Large pin moves.** After a brown-out, a drop to 0 V or a hot-plug, the taps
+come within about @TS@ mV of their share at the pin 20 us later, and within a
+few hundred microseconds of it all (function bench, fast mode); a move to or
+from 5.5 V leaves them 8 to 13 mV off at 20 us (design notes). An output whose
+trip the pin lands 10 mV past answers within 20 us at tt and at the fast
+corner, but within @LDS@ us at the slow corner, so a charger that acts on a
+brown-out should allow 35 us.
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
 with VDD and EN at 0 V and the cell at 4.4 V every output stays low: at most
@@ -247,6 +262,7 @@ Open items
 The pins bench has no row, so ``signoff run`` does not run it; its figures
 above come from ``signoff sim signoff/monitor.toml pins --corner tt,slow,fast``
 (the ``make plots`` run). Every figure not yet met is listed in
-``signoff/pending``. At the time of this
-datasheet these are the start-up row and the fourth threshold at 2.0 V with its
-four rows, which is later work.
+``signoff/pending``. At the time of this datasheet these are the start-up row,
+the fourth threshold at 2.0 V with its four rows, which is later work, and two
+rows of the project's own on large pin moves (``tap_settling`` and
+``landing_delay``, see Large pin moves above).

@@ -557,12 +557,13 @@ help, and 1 us SPEED edges let the step runs pass with 2.5 times the time
 points. The function bench keeps 1e-17 C, with which it ran at tt, slow, fast and
 sf_cold with 20 us steps on its ramps.
 
-**Slow-mode trip runs take 100 us steps.** The slow ramps held the trip_slow
-runs to 50 us steps for a third of their time points. With 100 us the run at
-tt took 3317 time points against 4440 (30 s against 37 s), its hysteresis moved
-by 0.014 mV at most and its centres not at all, and all 93 runs of the bench
-(30 samples and the nominal run at tt, slow and fast) finished with one edge
-per crossing. Fast-mode runs keep 20 us steps.
+**Slow-mode trip runs at 100 us steps lost a run in 93.** The slow ramps held
+the trip_slow runs to 50 us steps for a third of their time points. With 100 us
+the run at tt took 3317 time points against 4440, its hysteresis moved by
+0.014 mV at most and its centres not at all, and all 93 runs of the bench
+finished. In two later clean-clone runs, though, one slow-corner sample each
+(18 and 25) stopped with "timestep too small" at node vdd at a slow-mode flip,
+and both finish with 50 us (and 70 us). The slow-mode runs are back at 50 us.
 
 **Latch flips stopped trip runs at node vdd.** In the clean-clone run of
 commit ae5b6d4, one of the 93 trip_fast runs (slow corner, sample 15) stopped
@@ -574,7 +575,8 @@ one trip_slow run (slow corner, sample 18) stopped the same way at a slow-mode
 flip with 100 us steps. A larger transient iteration limit (itl4 = 50) did not
 help. With 1 nF, as a supply pin's decoupling may well be, both runs finish
 (as they do with 15 us and 50 us steps), and every bench that starts the monitor
-through ``benches/start.inc`` has it now.
+through ``benches/start.inc`` has it now. A third slow-mode run stopped with
+1 nF at 100 us steps (previous note).
 
 **A ``.param`` named m broke ``save $keep``.** In the parks bench the
 ``save`` of a list held in a control variable gave "no data saved" as long as
