@@ -51,8 +51,7 @@ each node's body capacitance divides like the resistors and no body charge
 flows through the string when the pin moves (under 1 fF per volt of pin at any
 tap). The comparator gates do not follow the MIM corner either, so shorted
 rhigh strips on the same well give each tap a capacitance to VBAT in the gates'
-proportion (0.36 pF on TAP300, 0.22 and 0.21 pF on the sub-taps, one strip a
-tap), the TAP300
+proportion (0.36 pF on TAP300, 0.22 and 0.21 pF on the sub-taps), the TAP300
 pair is now a plain ratio match, and REF425 and REF440 take the sub-taps' new
 6.5 pF. This adds 2,320 um2 of MIM and 7,785 um2 of rhigh strips, and moves
 each tap's ratio by under 0.06 mV at the pin. The wells must be tied to VBAT
@@ -69,6 +68,14 @@ plates trimmed for it the same deck gives 8.7, 5.1 and 5.9 mV at tt, 6.1, 7.6
 and 8.3 mV at the slow corner and 13.1, 10.7 and 10.5 mV at the fast corner.
 For moves inside 0 to 4.41 V the taps are within 1.6 to 3.3 mV (TAP300) and
 1.1 to 4.2 mV (sub-taps) at 20 us.
+
+**One balance strip a tap did not give the capacitance of several.** Merging
+each tap's balance strips into one strip of the same area (to save time points'
+work) left the sub-taps 4.4 to 6.3 mV off at the pin 20 us after landing above
+4.40 V from 0 V, against 0.9 to 2.9 mV with the separate strips, and the
+4.40 V output then answered in 27 to 56 us (clean-clone run of commit 4418132).
+The model's body capacitance does not scale with the strip's length alone, so
+the separate strips are back.
 
 **The taps still miss 2 mV 20 us after a large move.** What remains is the
 input pairs' gate charge, which no ratio in the ladder follows. The 3.00 V pair
