@@ -74,8 +74,8 @@ each tap's balance strips into one strip of the same area (to save time points'
 work) left the sub-taps 4.4 to 6.3 mV off at the pin 20 us after landing above
 4.40 V from 0 V, against 0.9 to 2.9 mV with the separate strips, and the
 4.40 V output then answered in 27 to 56 us (clean-clone run of commit 4418132).
-The model's body capacitance does not scale with the strip's length alone, so
-the separate strips are back.
+Why the model gives the long strips another capacitance was not looked into,
+and the separate strips are back.
 
 **The taps still miss 2 mV 20 us after a large move.** What remains is the
 input pairs' gate charge, which no ratio in the ladder follows. The 3.00 V pair
