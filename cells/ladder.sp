@@ -115,24 +115,11 @@ xcb425 TAP425 VSS    cap_cmim w=35.08u l=35.08u $ 1.85 pF
 * Gate balance
 * The comparator gates do not follow the MIM corner, so these strips balance them with
 * body capacitance to the VBAT well, which does not follow it either: 0.53 pF of gate on
-* TAP300 and 0.57 pF on each sub-tap. Each strip has both ends on its tap.
-xg300a TAP300 TAP300 VBAT rhigh w=5u l=100u $ 51 fF, one of seven for 0.355 pF
-xg300b TAP300 TAP300 VBAT rhigh w=5u l=100u $ 51 fF, one of seven for 0.355 pF
-xg300c TAP300 TAP300 VBAT rhigh w=5u l=100u $ 51 fF, one of seven for 0.355 pF
-xg300d TAP300 TAP300 VBAT rhigh w=5u l=100u $ 51 fF, one of seven for 0.355 pF
-xg300e TAP300 TAP300 VBAT rhigh w=5u l=100u $ 51 fF, one of seven for 0.355 pF
-xg300f TAP300 TAP300 VBAT rhigh w=5u l=100u $ 51 fF, one of seven for 0.355 pF
-xg300g TAP300 TAP300 VBAT rhigh w=5u l=100u $ 51 fF, one of seven for 0.355 pF
-xg425a TAP425 TAP425 VBAT rhigh w=5u l=87.4u $ 44 fF, one of five for 0.222 pF
-xg425b TAP425 TAP425 VBAT rhigh w=5u l=87.4u $ 44 fF, one of five for 0.222 pF
-xg425c TAP425 TAP425 VBAT rhigh w=5u l=87.4u $ 44 fF, one of five for 0.222 pF
-xg425d TAP425 TAP425 VBAT rhigh w=5u l=87.4u $ 44 fF, one of five for 0.222 pF
-xg425e TAP425 TAP425 VBAT rhigh w=5u l=87.4u $ 44 fF, one of five for 0.222 pF
-xg440a TAP440 TAP440 VBAT rhigh w=5u l=84u $ 43 fF, one of five for 0.213 pF
-xg440b TAP440 TAP440 VBAT rhigh w=5u l=84u $ 43 fF, one of five for 0.213 pF
-xg440c TAP440 TAP440 VBAT rhigh w=5u l=84u $ 43 fF, one of five for 0.213 pF
-xg440d TAP440 TAP440 VBAT rhigh w=5u l=84u $ 43 fF, one of five for 0.213 pF
-xg440e TAP440 TAP440 VBAT rhigh w=5u l=84u $ 43 fF, one of five for 0.213 pF
+* TAP300 and 0.57 pF on each sub-tap. Each strip has both ends on its tap and serves as
+* a capacitor only.
+xg300 TAP300 TAP300 VBAT rhigh w=5u l=700u $ 0.355 pF
+xg425 TAP425 TAP425 VBAT rhigh w=5u l=437u $ 0.222 pF
+xg440 TAP440 TAP440 VBAT rhigh w=5u l=420u $ 0.213 pF
 
 * VREF filters
 * REF425 and REF440 see the same R and C as their sub-taps (6.2 and 6.5 MOhm Thevenin,

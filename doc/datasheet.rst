@@ -121,18 +121,14 @@ at 70 °C. The hysteresis is the standing hysteresis that a creeping cell sees:
 the trip benches pass each threshold up at two rates (4 and 8 mV/ms in slow
 mode, 7 and 14 mV/ms in fast mode) and remove the ramp's lag. The lag grows
 more slowly than the rate, so about 2 to 3 mV of it remains in slow mode (the
-DC trips of the noise bench give 25.2 mV at 3.00 V at tt, against 28.2 mV
+DC trips of the noise bench give 25.2 mV at 3.00 V at tt, against @H300TT@ mV
 here).
 
 .. include:: characteristics.rst
 
 The hysteresis depends on the load ratio alpha (1 % of alpha moves it by
 about 6.5 %), so its spread over mismatch matters as much as its corners.
-Over the 30 mismatch samples at tt it ran from 26.0 to 31.0 mV (3.00 V), 34.5
-to 43.8 mV (4.25 V) and 33.4 to 46.0 mV (4.40 V) in slow mode, and from 26.8
-to 29.3, 37.4 to 41.8 and 37.0 to 43.6 mV in fast mode (the sampled trip_slow
-and trip_fast runs of the sign-off run named above), with one sigma of 0.75 to
-3.1 mV.
+@SPREAD@
 
 Typical curves
 --------------

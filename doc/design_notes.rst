@@ -69,13 +69,17 @@ and 8.3 mV at the slow corner and 13.1, 10.7 and 10.5 mV at the fast corner.
 For moves inside 0 to 4.41 V the taps are within 1.6 to 3.3 mV (TAP300) and
 1.1 to 4.2 mV (sub-taps) at 20 us.
 
-**One balance strip a tap did not give the capacitance of several.** Merging
-each tap's balance strips into one strip of the same area (to save time points'
-work) left the sub-taps 4.4 to 6.3 mV off at the pin 20 us after landing above
-4.40 V from 0 V, against 0.9 to 2.9 mV with the separate strips, and the
-4.40 V output then answered in 27 to 56 us (clean-clone run of commit 4418132).
-Why the model gives the long strips another capacitance was not looked into,
-and the separate strips are back.
+**One balance strip a tap settles worse than several.** Merging each tap's
+balance strips into one strip of the same area (0.36, 0.22 and 0.21 pF) left
+the sub-taps 4.4 to 6.3 mV off at the pin 20 us after the pin landed above
+4.40 V from 0 V, against 0.9 to 2.9 mV with seven and five separate strips, and
+the 4.40 V output then answered in 27 to 56 us (clean-clone run of commit
+4418132). Why the model gives the long strips another capacitance was not
+looked into. The netlist with separate strips, though, lost the function
+bench's slow-mode ramp at the slow corner to "timestep too small" at node vdd
+in its clean-clone run (commit 505c9d8), while every run of the merged
+netlist's finished. The merged strips are in the design until that failure is
+understood, and both large-move rows are pending either way.
 
 **The taps still miss 2 mV 20 us after a large move.** What remains is the
 input pairs' gate charge, which no ratio in the ladder follows. The 3.00 V pair

@@ -9,7 +9,9 @@ that run stands. The figures of the first twelve rows are from ``signoff run
 signoff/monitor.toml`` on the schematic (commit 5bd4ffd). The rows after them
 are from the same command with the extracted bank, as ``.ci/run`` ran it on
 commit af29e5c, and the last seven rows, from the second review of the plan,
-as it ran on commit 1b18233, whose every row the README lists.
+as it ran on commit 1b18233, apart from the rows of the bank's wiring, the
+large pin move, the CI time and the SPEED-toggle park, whose figures come from
+the run of commit @COMMIT@ that the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +208,12 @@ as it ran on commit 1b18233, whose every row the README lists.
      - minor
      - The physical start, a function bench of three runs, trip benches with
        nine latch flips a run, and a start-up fault aimed at the supply bench.
-     - The time of ``.ci/run``, in the README: 24.4 minutes and 151 CPU-minutes
-       on 8 cores, and 78.1 minutes pinned to two cores, with three channels.
-       Open until the fourth channel is in and both are met again.
+     - The time of ``.ci/run``, in the README. With three channels it took 24.4
+       minutes and 151 CPU-minutes on 8 cores at commit 1b18233 (78.1 minutes
+       pinned to two cores), and @WALL@ minutes and @CPU@ CPU-minutes at commit
+       @COMMIT@, whose benches park in both modes, land the pin after large
+       moves and take shorter steps where latch flips stopped runs. Open: over
+       the 25 minutes and 150 CPU-minutes aimed at.
    * - The supply bench can pass with the reference dead.
      - minor
      - It reads the voltage across the bias loop's resistor and gives no

@@ -87,7 +87,7 @@ ladder's Thevenin impedance.
 ## Results
 
 Every figure below comes from `signoff run signoff/monitor.toml` as `.ci/run`
-ran it on a clean clone of commit 1b18233 beside a copy of `shared/`, with an
+ran it on a clean clone of commit @COMMIT@ beside a copy of `shared/`, with an
 empty HOME. Each row except the two model rows is measured on the whole monitor
 with the bank as extracted from its layout (capacitance only) and the ladder and
 the bias block as schematics with their estimated wire loads, which signoff's
@@ -99,13 +99,15 @@ add 30 fixed-seed mismatch samples at each corner, the centres taken as the
 mean ± 3 sigma. Every transient bench starts the monitor from VDD at 0 V. The
 hysteresis is the standing hysteresis from ramps at two rates, and the noise a
 .noise estimate 1 mV inside each trip in both latch states. The verdicts were
-SIGNOFF PASS for the bank and SIGNOFF OPEN for the monitor, whose start-up row
-and four 2.00 V rows (that threshold is not built yet) are missed and listed in
+SIGNOFF PASS for the bank and SIGNOFF OPEN for the monitor, whose start-up row,
+four 2.00 V rows (that threshold is not built yet) and two rows of its own on
+large pin moves (`tap_settling`, `landing_delay`) are missed and listed in
 `signoff/pending`. The three planted monitor faults and the layout fault were
 caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 
 | Run of `.ci/run` | Wall time | User CPU time |
 |---|---|---|
+| 8 cores, commit @COMMIT@ (bank redrawn, ladder bodies split, parks in both modes, function landings) | @WALL@ min (monitor rows @SPECMIN@ min, its faults @FAULTMIN@ min) | @CPU@ min |
 | 8 cores, commit 1b18233 | 24.4 min (monitor rows 18.0 min, its faults 6.3 min) | 151 min |
 | 8 cores, commit 26b3b3f (documents since 1b18233, same benches, same verdicts) | 23.8 min | 147 min |
 | 2 cores (`taskset -c 0,1`), commit 1b18233, with `make crossings` and `make plots` running on the other six cores for its first 45 minutes | 78.1 min (monitor rows 68.2 min, its faults 9.8 min) | 145 min |
