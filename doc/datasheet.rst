@@ -121,14 +121,18 @@ at 70 °C. The hysteresis is the standing hysteresis that a creeping cell sees:
 the trip benches pass each threshold up at two rates (4 and 8 mV/ms in slow
 mode, 7 and 14 mV/ms in fast mode) and remove the ramp's lag. The lag grows
 more slowly than the rate, so about 2 to 3 mV of it remains in slow mode (the
-DC trips of the noise bench give 25.2 mV at 3.00 V at tt, against @H300TT@ mV
+DC trips of the noise bench give 25.2 mV at 3.00 V at tt, against 27.2 mV
 here).
 
 .. include:: characteristics.rst
 
 The hysteresis depends on the load ratio alpha (1 % of alpha moves it by
 about 6.5 %), so its spread over mismatch matters as much as its corners.
-@SPREAD@
+Over the 30 mismatch samples at tt it ran from 24.5 to 30.9 mV (3.00 V), 29.0
+to 43.7 mV (4.25 V) and 35.7 to 50.3 mV (4.40 V) in slow mode, and from 25.6 to
+29.4, 33.9 to 41.9 and 38.2 to 46.1 mV in fast mode (the sampled trip_slow and
+trip_fast runs of the sign-off run named above), with one sigma of 0.92 to 3.04
+mV.
 
 Typical curves
 --------------
@@ -217,23 +221,23 @@ repairs are described in the design notes. Until it is mended, the charger
 must hold off for the settling time above.
 
 **Choosing SPEED.** Slow mode draws at most 0.36 uA and answers a ±100 mV step
-within @DSH@ us at worst (ss, 3.6 V, 0 °C); fast mode draws at most 2.8 uA and
-answers within @DFH@ us there. SPEED may change at any time, and no output
+within 26.7 us at worst (ss, 3.6 V, 0 °C); fast mode draws at most 2.8 uA and
+answers within 3.12 us there. SPEED may change at any time, and no output
 moves (parks bench). A change moves a parked comparator's input by up to
-@KICK@ mV at the fast corner, mostly the channel charge that the comparators
+1.05 mV at the fast corner, mostly the channel charge that the comparators
 latched far from their thresholds release into TAP300 and TAP425. A comparator
-parked 5 mV inside a trip of the mode entered then keeps @STM@ mV of that
+parked 5 mV inside a trip of the mode entered then keeps 0.012 mV of that
 distance at the fast corner, against 2.0 mV at tt, so a cell within 5 mV of a
 trip at 70 °C should not be read across a SPEED change. A step applied 5 us
 after SPEED rises meets the fast-mode delay.
 
 **Large pin moves.** After a brown-out, a drop to 0 V or a hot-plug, the taps
-come within about @TS@ mV of their share at the pin 20 us later, and within a
-few hundred microseconds of it all (function bench, fast mode); a move to or
-from 5.5 V leaves them 8 to 13 mV off at 20 us (design notes). An output whose
-trip the pin lands 10 mV past answers within 20 us at tt and at the fast
-corner, but within @LDS@ us at the slow corner, so a charger that acts on a
-brown-out should allow 35 us.
+are 5.2 to 7.9 mV off their share at the pin 20 us later, and within a few
+hundred microseconds of it (function bench, fast mode); a move to or from 5.5 V
+leaves them further off (design notes). An output whose trip the pin lands
+10 mV past answers within 12 us when the pin falls from 4.40 V, but takes 27 to
+56 us when it rises from 0 V (fast corner to slow corner), so a charger that
+acts on a hot-plug should allow 60 us.
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
 with VDD and EN at 0 V and the cell at 4.4 V every output stays low: at most

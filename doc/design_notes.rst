@@ -64,7 +64,8 @@ after a move (TAP300, TAP425, TAP440) went from 30, 234 and 246 mV to 8.6, 3.4
 and 4.1 mV at tt, from 15, 189 and 200 mV to 5.5, 8.0 and 8.8 mV at the slow
 corner, and from 50, 272 and 285 mV to 13.5, 17.4 and 17.2 mV at the fast
 corner. The redrawn bank puts 47 fF less on each tap, and with the bottom
-plates trimmed for it the same deck gives 8.7, 5.1 and 5.9 mV at tt, 6.1, 7.6
+plates trimmed for it (and the separate balance strips of a later note) the
+same deck gives 8.7, 5.1 and 5.9 mV at tt, 6.1, 7.6
 and 8.3 mV at the slow corner and 13.1, 10.7 and 10.5 mV at the fast corner.
 For moves inside 0 to 4.41 V the taps are within 1.6 to 3.3 mV (TAP300) and
 1.1 to 4.2 mV (sub-taps) at 20 us.

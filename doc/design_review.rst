@@ -11,7 +11,7 @@ are from the same command with the extracted bank, as ``.ci/run`` ran it on
 commit af29e5c, and the last seven rows, from the second review of the plan,
 as it ran on commit 1b18233, apart from the rows of the bank's wiring, the
 large pin move, the CI time and the SPEED-toggle park, whose figures come from
-the run of commit @COMMIT@ that the README lists.
+the run of commit 7ff2f4e that the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +189,8 @@ the run of commit @COMMIT@ that the README lists.
        Metal4 risers, and only ports and rails on the spines. OUTA carries
        42.6 fF (about 24 fF of metal, the rest the load gates' poly), x 4.9 fF
        and the tail 39.2 fF. The delay rows are also judged at ss, 3.6 V, 0 °C.
-     - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met, @DSH@
-       and @DFH@ us. The step bench at tt gives 1.20 and 1.16 times the
+     - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met, 26.7
+       and 3.12 us. The step bench at tt gives 1.20 and 1.16 times the
        schematic's delays (design notes).
    * - A large pin move leaves TAP300 13 mV off at the pin for 100 us, so a
        brown-out landing 10 mV past the 3.00 V trip is seen 0.5 ms late.
@@ -200,9 +200,9 @@ the run of commit @COMMIT@ that the README lists.
        balance the comparator gates. The function bench lands the pin 10 mV
        past the 3.00 V lower trip after 4.40 V and past the 4.40 V upper trip
        after 0 V, and gives the tap error 20 us after every step.
-     - ``landing_delay``: met at tt and fast, @LDS@ us at the slow corner, and
-       ``tap_settling``: @TS@ mV at worst against 2 mV. Both open: what remains
-       is the pairs' gate charge, which the start-up repair cuts.
+     - ``landing_delay``: 27 to 56 us against 20 us, and ``tap_settling``:
+       5.2 to 7.9 mV against 2 mV. Both open: what remains is the pairs' gate
+       charge, which the start-up repair cuts.
    * - A fourth channel would take CI over 120 minutes on a machine with two
        cores.
      - minor
@@ -210,8 +210,8 @@ the run of commit @COMMIT@ that the README lists.
        nine latch flips a run, and a start-up fault aimed at the supply bench.
      - The time of ``.ci/run``, in the README. With three channels it took 24.4
        minutes and 151 CPU-minutes on 8 cores at commit 1b18233 (78.1 minutes
-       pinned to two cores), and @WALL@ minutes and @CPU@ CPU-minutes at commit
-       @COMMIT@, whose benches park in both modes, land the pin after large
+       pinned to two cores), and 36.3 minutes and 198 CPU-minutes at commit
+       7ff2f4e, whose benches park in both modes, land the pin after large
        moves and take shorter steps where latch flips stopped runs. Open: over
        the 25 minutes and 150 CPU-minutes aimed at.
    * - The supply bench can pass with the reference dead.
@@ -226,7 +226,7 @@ the run of commit @COMMIT@ that the README lists.
        inside each, starting in the other mode, and judges the distance left
        to the trip of the mode that SPEED enters.
      - ``speed_toggle_margin``, ``speed_toggle_clean`` and
-       ``speed_toggle_kick``. Met, but with @STM@ mV left at the fast corner:
+       ``speed_toggle_kick``. Met, but with 0.012 mV left at the fast corner:
        the latched comparators' channel charge moves TAP300 and the sub-taps
        (design notes).
    * - The hysteresis rows included the ramp lag.

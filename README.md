@@ -87,7 +87,7 @@ ladder's Thevenin impedance.
 ## Results
 
 Every figure below comes from `signoff run signoff/monitor.toml` as `.ci/run`
-ran it on a clean clone of commit @COMMIT@ beside a copy of `shared/`, with an
+ran it on a clean clone of commit 7ff2f4e beside a copy of `shared/`, with an
 empty HOME. Each row except the two model rows is measured on the whole monitor
 with the bank as extracted from its layout (capacitance only) and the ladder and
 the bias block as schematics with their estimated wire loads, which signoff's
@@ -107,7 +107,7 @@ caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 
 | Run of `.ci/run` | Wall time | User CPU time |
 |---|---|---|
-| 8 cores, commit @COMMIT@ (bank redrawn, ladder bodies split, parks in both modes, function landings) | @WALL@ min (monitor rows @SPECMIN@ min, its faults @FAULTMIN@ min) | @CPU@ min |
+| 8 cores, commit 7ff2f4e (bank redrawn, ladder bodies split, parks in both modes, function landings) | 36.3 min (monitor rows 25.4 min, its faults 10.7 min) | 198 min |
 | 8 cores, commit 1b18233 | 24.4 min (monitor rows 18.0 min, its faults 6.3 min) | 151 min |
 | 8 cores, commit 26b3b3f (documents since 1b18233, same benches, same verdicts) | 23.8 min | 147 min |
 | 2 cores (`taskset -c 0,1`), commit 1b18233, with `make crossings` and `make plots` running on the other six cores for its first 45 minutes | 78.1 min (monitor rows 68.2 min, its faults 9.8 min) | 145 min |
@@ -117,38 +117,41 @@ caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 |---|---|---|---|---|---|---|---|
 | One clean thermometer transition per threshold, ramp up and down, both modes (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | One clean thermometer transition per threshold, ramp up and down, both modes | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.99 | V | slow, 3sigma of 30 samples | 2.99 | 3.0068 | met on the schematic |
-| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2624 | V | fast, 3sigma of 30 samples | 4.2379 | 4.2624 | met on the schematic |
-| Window centre, 4.40 V threshold, slow mode | at least 4.365, at most 4.435 | 4.3861 | V | slow, 3sigma of 30 samples | 4.3861 | 4.4119 | met on the schematic |
-| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9905 | V | slow, 3sigma of 30 samples | 2.9905 | 3.0068 | met on the schematic |
-| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.2626 | V | fast, 3sigma of 30 samples | 4.238 | 4.2626 | met on the schematic |
-| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.3876 | V | slow, 3sigma of 30 samples | 4.3876 | 4.4113 | met on the schematic |
+| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.9926 | V | fast, 3sigma of 30 samples | 2.9926 | 3.0064 | met on the schematic |
+| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2386 | V | slow, 3sigma of 30 samples | 4.2386 | 4.2611 | met on the schematic |
+| Window centre, 4.40 V threshold, slow mode | at least 4.365, at most 4.435 | 4.3853 | V | slow, 3sigma of 30 samples | 4.3853 | 4.4136 | met on the schematic |
+| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9922 | V | fast, 3sigma of 30 samples | 2.9922 | 3.0067 | met on the schematic |
+| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.239 | V | slow, 3sigma of 30 samples | 4.239 | 4.2605 | met on the schematic |
+| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.3857 | V | slow, 3sigma of 30 samples | 4.3857 | 4.4133 | met on the schematic |
 | Window centre, 2.00 V threshold, slow mode | at least 1.965, at most 2.035 |  | V |  |  |  | not measured |
 | Window centre, 2.00 V threshold, fast mode | at least 1.965, at most 2.035 |  | V |  |  |  | not measured |
-| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 27.051 | mV | slow | 27.051 | 30.408 | met on the schematic |
-| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 42.565 | mV | fast | 37.534 | 42.565 | met on the schematic |
-| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 44.017 | mV | fast | 38.663 | 44.017 | met on the schematic |
-| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 25.672 | mV | slow | 25.672 | 31.445 | met on the schematic |
-| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 44.361 | mV | fast | 36.552 | 44.361 | met on the schematic |
-| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 45.83 | mV | fast | 37.668 | 45.83 | met on the schematic |
+| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 25.641 | mV | slow | 25.641 | 29.786 | met on the schematic |
+| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 41.838 | mV | fast | 35.767 | 41.838 | met on the schematic |
+| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 43.28 | mV | fast | 37.088 | 43.28 | met on the schematic |
+| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 24.83 | mV | slow | 24.83 | 31.109 | met on the schematic |
+| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 44.057 | mV | fast | 35.274 | 44.057 | met on the schematic |
+| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 45.536 | mV | fast | 36.849 | 45.536 | met on the schematic |
 | Hysteresis, 2.00 V threshold, slow mode | at least 15, at most 60 |  | mV |  |  |  | not measured |
 | Hysteresis, 2.00 V threshold, fast mode | at least 15, at most 60 |  | mV |  |  |  | not measured |
-| Battery-referred rms noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | at most 2 | 0.39575 | mV | slow | 0.33091 | 0.39575 | met on the schematic |
-| Battery-referred rms noise, stretch | at most 1 | 0.39575 | mV | slow | 0.33091 | 0.39575 | met on the schematic (stretch) |
-| Delay, +-100 mV battery step, fast mode | at most 20 | 9.0149 | us | slow | 4.8291 | 9.0149 | met on the schematic |
-| Delay, +-100 mV battery step, slow mode | at most 100 | 89.241 | us | slow | 40.958 | 89.241 | met on the schematic |
-| Delay, fast mode, stretch | at most 10 | 9.0149 | us | slow | 4.8291 | 9.0149 | met on the schematic (stretch) |
-| Delay, +-100 mV battery step, fast mode, ss, 3.6 V, 0 C | at most 20 | 9.4718 | us | slow vdd=3.6 | 9.4718 | 9.4718 | met on the schematic |
-| Delay, +-100 mV battery step, slow mode, ss, 3.6 V, 0 C | at most 100 | 94.982 | us | slow vdd=3.6 | 94.982 | 94.982 | met on the schematic |
-| Supply current, slow mode, 3.3 V, 27 C | at most 1 | 0.3603 | uA | fast temp=27 vdd=3.3 | 0.21307 | 0.3603 | met on the schematic |
-| Supply current, fast mode, 3.3 V, 27 C | at most 12 | 2.7841 | uA | fast temp=27 vdd=3.3 | 1.6468 | 2.7841 | met on the schematic |
-| Battery-pin current at 4.4 V, 70 C, fast resistor corner | at most 100 | 87.019 | nA | fast temp=70 | 87.019 | 87.019 | met on the schematic |
-| Supply or enable rising to a running reference and valid outputs | at most 500 | 806.41 | us | fast | 749.95 | 806.41 | missed on the schematic |
+| Battery-referred rms noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | at most 2 | 0.37795 | mV | slow | 0.30631 | 0.37795 | met on the schematic |
+| Battery-referred rms noise, stretch | at most 1 | 0.37795 | mV | slow | 0.30631 | 0.37795 | met on the schematic (stretch) |
+| Delay, +-100 mV battery step, fast mode | at most 20 | 3.1154 | us | slow | 1.7569 | 3.1154 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode | at most 100 | 26.565 | us | slow | 11.63 | 26.565 | met on the schematic |
+| Delay, fast mode, stretch | at most 10 | 3.1154 | us | slow | 1.7569 | 3.1154 | met on the schematic (stretch) |
+| Delay, +-100 mV battery step, fast mode, ss, 3.6 V, 0 C | at most 20 | 3.1193 | us | slow vdd=3.6 | 3.1193 | 3.1193 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode, ss, 3.6 V, 0 C | at most 100 | 26.69 | us | slow vdd=3.6 | 26.69 | 26.69 | met on the schematic |
+| Supply current, slow mode, 3.3 V, 27 C | at most 1 | 0.3604 | uA | fast temp=27 vdd=3.3 | 0.2131 | 0.3604 | met on the schematic |
+| Supply current, fast mode, 3.3 V, 27 C | at most 12 | 2.785 | uA | fast temp=27 vdd=3.3 | 1.6471 | 2.785 | met on the schematic |
+| Battery-pin current at 4.4 V, 70 C, fast resistor corner | at most 100 | 87.016 | nA | fast temp=70 | 87.016 | 87.016 | met on the schematic |
+| Supply or enable rising to a running reference and valid outputs | at most 500 | 806.48 | us | fast | 749.95 | 806.48 | missed on the schematic |
 | Peak loop gain of the self-biased reference loop | at most -3 | -9.6153 | dB | fast | -9.663 | -9.6153 | met on the schematic |
 | Output transitions per threshold crossing, one-hour 5 mV/min ramp with noise (model) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model trip centres against the transistors | at most 5 | 0.1158 | mV | slow | 0.0296 | 0.1158 | met on the schematic |
-| No output moves when SPEED changes with the cell parked in a window or 5 mV inside a trip | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 1.263 | mV | fast | 0.5552 | 1.263 | met on the schematic |
+| Model trip centres against the transistors | at most 5 | 0.0593 | mV | slow | 0.0144 | 0.0593 | met on the schematic |
+| Largest tap error, at the pin, 20 us after each of the function bench's pin steps, fast mode | at most 2 | 7.866 | mV | slow | 5.237 | 7.866 | missed on the schematic |
+| Delay of the output whose trip the pin lands 10 mV past after a large move, fast mode | at most 20 | 56.12 | us | slow | 27.43 | 56.12 | missed on the schematic |
+| No output moves when SPEED changes with the cell parked in a window or 5 mV inside a trip of the mode entered | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Least distance left at the pin between a parked comparator's input and the trip of the mode entered, after a SPEED change | at least 0 | 0.01229 | mV | fast | 0.01229 | 3.328 | met on the schematic |
+| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 1.052 | mV | fast | 0.449 | 1.052 | met on the schematic |
 | Most edges of one output on one slow crossing of its threshold, slow mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Most edges of one output on one slow crossing of its threshold, fast mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Most edges of one output after one +-100 mV pin step, both modes and 5 us after SPEED rises | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
