@@ -210,10 +210,12 @@ specification not built yet. Today that is the start-up row (outputs go to the
 wrong level for up to a few hundred microseconds after power-up, EN or a late
 VREF; three recorded repairs failed), the fourth threshold with its four rows,
 and two rows of the project's own on large pin moves: 20 us after a large move
-a tap is still a few mV off at the pin where 2 mV is the aim, and at the slow
-corner an output whose trip the pin lands 10 mV past answers in 30 us rather
-than 20 us. Both come from the input pairs' gate charge, which the start-up
-repair cuts as well. The corner crossings are in
+a tap is still 5 to 8 mV off at the pin where 2 mV is the aim, and an output
+whose trip the pin lands 10 mV past after a hot-plug from 0 V answers in 27 to
+56 us rather than 20 us. Both come from the input pairs' gate charge, which
+the start-up repair cuts as well. The 2-core time in the table of `.ci/run`
+times above is for commit 1b18233 and was not measured again, and CI now takes
+longer than the 25 minutes and 150 CPU-minutes aimed at for three channels. The corner crossings are in
 `doc/crossings.rst`. The design notes (`doc/design_notes.rst`) keep each design
 failure met so far, and the design review (`doc/design_review.rst`) keeps the
 faults found in the plan and in later reviews with the runs that cover them.
