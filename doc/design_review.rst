@@ -210,7 +210,7 @@ the run of commit 7ff2f4e that the README lists.
        nine latch flips a run, and a start-up fault aimed at the supply bench.
      - The time of ``.ci/run``, in the README. With three channels it took 24.4
        minutes and 151 CPU-minutes on 8 cores at commit 1b18233 (78.1 minutes
-       pinned to two cores), and 36.3 minutes and 198 CPU-minutes at commit
+       pinned to two cores), and 29.3 minutes and 174 CPU-minutes at commit
        7ff2f4e, whose benches park in both modes, land the pin after large
        moves and take shorter steps where latch flips stopped runs. Open: over
        the 25 minutes and 150 CPU-minutes aimed at.

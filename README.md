@@ -107,7 +107,7 @@ caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 
 | Run of `.ci/run` | Wall time | User CPU time |
 |---|---|---|
-| 8 cores, commit 7ff2f4e (bank redrawn, ladder bodies split, parks in both modes, function landings) | 36.3 min (monitor rows 25.4 min, its faults 10.7 min) | 198 min |
+| 8 cores, commit 7ff2f4e (bank redrawn, ladder bodies split, parks in both modes, function landings) | 29.3 min (monitor rows 22.1 min, its faults 7.1 min) | 174 min |
 | 8 cores, commit 1b18233 | 24.4 min (monitor rows 18.0 min, its faults 6.3 min) | 151 min |
 | 8 cores, commit 26b3b3f (documents since 1b18233, same benches, same verdicts) | 23.8 min | 147 min |
 | 2 cores (`taskset -c 0,1`), commit 1b18233, with `make crossings` and `make plots` running on the other six cores for its first 45 minutes | 78.1 min (monitor rows 68.2 min, its faults 9.8 min) | 145 min |
