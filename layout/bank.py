@@ -37,6 +37,20 @@ def tap(x1, y1, x2, y2, p_type):
             rect("cont", x, y, x + 0.16, y + 0.16)
 
 
+def island(x, y, l, w):
+    """A dummy column slot: the unit's Activ outline with no gate across it, so that its
+    neighbours see the same diffusion and trench around them while the netlist gains no
+    device. A row of contacts under a Metal1 strip ties it to its rail. Returns the strip's y."""
+    rect("activ", x, y, x + l + 0.68, y + w)
+    middle = y + w / 2
+    count = int((l + 0.68 - 0.3) / 0.36) + 1
+    left = x + (l + 0.68) / 2 - (count - 1) * 0.18 - 0.08
+    for index in range(count):
+        rect("cont", left + index * 0.36, middle - 0.08, left + index * 0.36 + 0.16, middle + 0.08)
+    rect("metal1", x + 0.07, middle - 0.15, x + l + 0.61, middle + 0.15)
+    return middle
+
+
 def pcell(name, x, y, **params):
     cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
@@ -76,14 +90,14 @@ WELL = 0.7         # NWell and thick oxide beyond the ring
 # joins the columns, and a drain track over the drain contacts takes a whole column's drains
 # with no stub over the gates, so a latch node carries tens of um of wire.
 # PMOS units, columns bottom to top: diode loads a (side A) and b (side B), cross-coupled
-# loads c and d, output-stage mirrors e and f, dummy z. Side B's columns (drains on OUTB)
+# loads c and d, output-stage mirrors e and f, dummy slot z. Side B's columns (drains on OUTB)
 # mirror side A's about the middle, with e for f, and each gate track passes over gates of
 # its own net only.
 LOAD = ["zddddbbbz", "ffcccaaaz", "eedddbbbz", "zccccaaaz"]
 LOAD_TRACKS = [{"VDD": 1.0, "outa": 5.0, "outb": 10.53, "xa": 10.53},
                {"VDD": 1.0, "outb": 5.0, "outa": 10.53, "x": 10.53}]
 LOAD_STRAPS = {"x": 1, "xa": 1, "outa": 3.5, "outb": 4.5}      # in unit slots, the end dummy is 0
-# tail units: reference r, slow-mode units s, fast-mode units f, dummy z
+# tail units: reference r, slow-mode units s, fast-mode units f, dummy slot z
 TAIL = ["fffffffff", "zffsrsfff", "fffffffff"]
 TAIL_TRACKS = [{"VSS": 1.0, "sf": 2.4, "IB": 4.4, "tail": 7.2}]
 TAIL_STRAPS = {"sf": 4.5, "IB": 5.5, "tail": 6.5}
@@ -192,15 +206,18 @@ def draw_row(tag, kind, devices, order, y, start=MARGIN):
     extent = {}
     x = start
     for l, w, nets in devices:
-        pcell("pmosHV" if kind == "p" else "nmosHV", x, device_y, w=f"{w}u", l=f"{l}u", ng=1)
         source, gate, drain = (x + 0.07, x + 0.23), x + 0.34 + l / 2, (x + l + 0.45, x + l + 0.61)
         half_pad = max(0.15, l / 2)
         if nets is None:
-            # dummy: gate contact below the channel, every terminal on the rail
+            # dummy gate: the unit's poly at the row's pitch, on the trench with no Activ under
+            # it, so the end units' gates are etched among neighbours like the inner ones and
+            # the netlist gains no device; its contact below ties it to the rail
+            rect("gatpoly", gate - l / 2, device_y, gate + l / 2, device_y + w)
             rect("gatpoly", gate - half_pad, device_y, gate + half_pad, device_y - PAD)
             rect("cont", gate - 0.08, device_y - 0.14, gate + 0.08, device_y - 0.30)
-            rect("metal1", source[0], y + RAIL / 2, drain[1], device_y)
+            rect("metal1", gate - 0.15, y + RAIL / 2, gate + 0.15, device_y - 0.07)
         else:
+            pcell("pmosHV" if kind == "p" else "nmosHV", x, device_y, w=f"{w}u", l=f"{l}u", ng=1)
             drain_net, gate_net, source_net = nets
             rect("gatpoly", gate - half_pad, device_y + w, gate + half_pad, device_y + w + PAD)
             rect("cont", gate - 0.08, device_y + w + 0.14, gate + 0.08, device_y + w + 0.30)
@@ -228,7 +245,7 @@ def draw_row(tag, kind, devices, order, y, start=MARGIN):
 
 
 def draw_columns(tag, kind, shape, straps, y):
-    """Units stacked in columns between two rails, with an end dummy on each rail."""
+    """Units stacked in columns between two rails, with a dummy island at each end."""
     columns, units, l, w, offsets = shape
     rail = "VDD" if kind == "p" else "VSS"
     step = w + STACK
@@ -247,17 +264,20 @@ def draw_columns(tag, kind, shape, straps, y):
         dx = offsets[index % len(offsets)]
         for slot, kind_ in enumerate(" " + column + " "):
             device_y = first + slot * step
-            pcell("pmosHV" if kind == "p" else "nmosHV", x, device_y, w=f"{w}u", l=f"{l}u", ng=1)
             if kind_ == " ":
-                # end dummy: gate contact towards the rail, every terminal on it
-                gate, below = x + 0.34 + l / 2, slot == 0
-                edge = device_y if below else device_y + w
-                side = -1 if below else 1
-                rect("gatpoly", gate - l / 2, edge, gate + l / 2, edge + side * PAD)
-                rect("cont", gate - 0.08, edge + side * 0.14, gate + 0.08, edge + side * 0.30)
-                rect("metal1", x + 0.07, edge, x + l + 0.61, y + RAIL / 2 if below else upper_rail + RAIL / 2)
+                # end dummy: an island on the rail
+                middle = island(x, device_y, l, w)
+                rail_y = y + RAIL / 2 if slot == 0 else upper_rail + RAIL / 2
+                rect("metal1", x + 0.07, middle, x + l + 0.61, rail_y)
                 continue
-            drain, gate, source = (rail, rail, rail) if kind_ == "z" else units[kind_]
+            if kind_ == "z":
+                # dummy slot inside a column: an island on the rail's track
+                middle = island(x, device_y, l, w)
+                via(1, x + dx[rail], middle)
+                attach(rail, x + dx[rail], middle)
+                continue
+            pcell("pmosHV" if kind == "p" else "nmosHV", x, device_y, w=f"{w}u", l=f"{l}u", ng=1)
+            drain, gate, source = units[kind_]
             middle = device_y + w / 2
             rect("metal1", x + 0.07, middle - 0.1, x + dx[source] + 0.105, middle + 0.1)
             via(1, x + dx[source], middle)
