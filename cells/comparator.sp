@@ -3,8 +3,9 @@
 .subckt comparator INP INM OUTA OUTB TAIL VCAS VDD VSS
 
 * input pair
-xm1 da INP TAIL VSS sg13_hv_nmos w=80u l=4u ng=4 $ weak inversion at 250 nA, 0.39 mV sigma
-xm2 db INM TAIL VSS sg13_hv_nmos w=80u l=4u ng=4 $ same as xm1
+* 40/2 um: the gate charge that the pair swings onto its tap, a quarter of 80/4's
+xm1 da INP TAIL VSS sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion at 250 nA, 0.78 mV sigma
+xm2 db INM TAIL VSS sg13_hv_nmos w=40u l=2u ng=4 $ same as xm1
 
 * cascodes
 * They hold both pair drains still, so DIBL and the latch swing stay off the taps.

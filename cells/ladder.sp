@@ -102,9 +102,8 @@ xcbot8 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
 xcbot9 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
 
 * TAP440 pair, 6 pF for under 1 mV per 5 fC kick
-* The balance strips below cover a little more than the gate and the bottom plate is
-* enlarged to match, which puts ss and ff either side of tt after a large pin move. The
-* bottom plates count the 47 fF that the drawn bank puts on each tap.
+* The bottom plates count the 25 fF that the drawn bank puts on each tap; ss and ff fall
+* either side of tt after a large pin move.
 xct440 TAP300 TAP440 cap_cmim w=51.9u l=51.9u $ 4.05 pF
 xcb440 TAP440 VSS    cap_cmim w=36.42u l=36.42u $ 1.99 pF
 
@@ -114,25 +113,28 @@ xcb425 TAP425 VSS    cap_cmim w=35.08u l=35.08u $ 1.85 pF
 
 * Gate balance
 * The comparator gates do not follow the MIM corner, so these strips balance them with
-* body capacitance to the VBAT well, which does not follow it either: 0.53 pF of gate on
-* TAP300 and 0.57 pF on each sub-tap. Each strip has both ends on its tap and serves as
-* a capacitor only.
-xg300 TAP300 TAP300 VBAT rhigh w=5u l=700u $ 0.355 pF
-xg425 TAP425 TAP425 VBAT rhigh w=5u l=437u $ 0.222 pF
-xg440 TAP440 TAP440 VBAT rhigh w=5u l=420u $ 0.213 pF
+* body capacitance to the VBAT well, which does not follow it either. Each strip has both
+* ends on its tap and serves as a capacitor only. A 40/2 um gate holds 0.11 pF at its
+* operating point, but over a large pin move it swings more charge than that (it is off
+* for part of the move, and its overlap scales with W, not W*L), so the lengths are 0.43
+* (TAP300) and 0.463 (sub-taps) of those that balanced 80/4 um gates, trimmed by the
+* function bench's large moves at tt on the extracted bank.
+xg300 TAP300 TAP300 VBAT rhigh w=5u l=301u $ 0.153 pF
+xg425 TAP425 TAP425 VBAT rhigh w=5u l=202.3u $ 0.103 pF
+xg440 TAP440 TAP440 VBAT rhigh w=5u l=194.5u $ 0.099 pF
 
 * VREF filters
 * REF425 and REF440 see the same R and C as their sub-taps (6.2 and 6.5 MOhm Thevenin,
-* 6.2 pF of pair and balance plus string), so a kick from the comparator's pair, as when
+* 6.3 pF of MIM, pair, balance and string), so a kick from the comparator's pair, as when
 * SPEED moves its tail, lands on both inputs alike. TAP300 sits on 113 pF and needs no
 * match.
 xrf425a VREF   rf425a VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
 xrf425b rf425a rf425b VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
 xrf425c rf425b REF425 VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
-xcf425  REF425 VSS    cap_cmim w=65.8u l=65.8u $ 6.5 pF, the sub-tap's capacitance
+xcf425  REF425 VSS    cap_cmim w=65.0u l=65.0u $ 6.34 pF, the sub-tap's capacitance
 xrf440a VREF   rf440a VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
 xrf440b rf440a rf440b VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
 xrf440c rf440b REF440 VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
-xcf440  REF440 VSS    cap_cmim w=65.8u l=65.8u $ 6.5 pF, the sub-tap's capacitance
+xcf440  REF440 VSS    cap_cmim w=65.0u l=65.0u $ 6.34 pF, the sub-tap's capacitance
 
 .ends ladder

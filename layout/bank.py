@@ -135,7 +135,7 @@ def channel(tag):
     pair = {"A": (da, inp), "B": (db_, inm)}
     pair_rows = []
     for pattern in PAIR:
-        devices = [dummy(4, 20)] + [unit(4, 20, *pair[side], tail) for side in pattern] + [dummy(4, 20)]
+        devices = [dummy(2, 10)] + [unit(2, 10, *pair[side], tail) for side in pattern] + [dummy(2, 10)]
         # each input beside its own pair drain, with the tail between the inputs
         pair_rows.append(("row", devices, [da, inp, tail, inm, db_]))
     cascode = {"A": (outa, da), "B": (outb, db_)}
