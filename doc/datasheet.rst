@@ -192,7 +192,7 @@ was not run again after that change.
 .. figure:: figures/bank_layout.png
 
    The drawn comparator bank (``layout/bank.py``, picture by
-   ``layout/plot.py``), channel 300 at the bottom. It is 58 by 423 um.
+   ``layout/plot.py``), channel 300 at the bottom. It is 58 by 363 um.
 
 Application notes
 -----------------
@@ -207,8 +207,9 @@ the slow corner (startup, cell at 2.90, 4.10 and 4.32 V).
 **Settling after EN.** When the tails start, the input pairs' channel charge
 lifts the taps, and TAP300, which every sub-tap divides from, returns with its
 own time constant (17.9 MOhm on 108 pF). Each comparator input is within 1 mV
-(at the pin) of its final value 8.0 ms at tt, and between 5.1 and 11.3 ms over the three corners after EN (startup, cell at 4.55 V,
-figures without a limit). Trips read within the first milliseconds after EN are
+(at the pin) of its final value 5.2 ms after EN at tt, and between 3.4 and
+7.1 ms over the three corners (startup, cell at 4.55 V, figures without a
+limit). Trips read within the first milliseconds after EN are
 displaced by up to the pin-referred error shown there, so a charger should
 ignore the outputs for about 12 ms after EN, or after power-up with EN tied
 high.
@@ -222,22 +223,21 @@ must hold off for the settling time above.
 
 **Choosing SPEED.** Slow mode draws at most 0.36 uA and answers a ±100 mV step
 within 26.7 us at worst (ss, 3.6 V, 0 °C); fast mode draws at most 2.8 uA and
-answers within 3.12 us there. SPEED may change at any time, and no output
+answers within 3.07 us there. SPEED may change at any time, and no output
 moves (parks bench). A change moves a parked comparator's input by up to
-1.05 mV at the fast corner, mostly the channel charge that the comparators
-latched far from their thresholds release into TAP300 and TAP425. A comparator
-parked 5 mV inside a trip of the mode entered then keeps 0.012 mV of that
-distance at the fast corner, against 2.0 mV at tt, so a cell within 5 mV of a
-trip at 70 °C should not be read across a SPEED change. A step applied 5 us
-after SPEED rises meets the fast-mode delay.
+0.67 mV (slow corner), mostly the channel charge that the comparators latched
+far from their thresholds release into TAP300 and TAP425. A comparator parked
+5 mV inside a trip of the mode entered then keeps at least 2.3 mV of that
+distance (slow corner; 3.5 mV at tt). A step applied 5 us after SPEED rises
+meets the fast-mode delay.
 
 **Large pin moves.** After a brown-out, a drop to 0 V or a hot-plug, the taps
-are 5.2 to 7.9 mV off their share at the pin 20 us later, and within a few
-hundred microseconds of it (function bench, fast mode); a move to or from 5.5 V
-leaves them further off (design notes). An output whose trip the pin lands
-10 mV past answers within 12 us when the pin falls from 4.40 V, but takes 27 to
-56 us when it rises from 0 V (fast corner to slow corner), so a charger that
-acts on a hot-plug should allow 60 us.
+are within 1.2 mV of their share at the pin 20 us later at tt, but up to 5.4 mV
+off at the slow corner and 5.9 mV at the fast corner, and within a few hundred
+microseconds of it (function bench, fast mode). An output whose trip the pin
+lands 10 mV past answers within 12 us when the pin falls from 4.40 V, and
+within 6.5 us (fast corner), 14.9 us (tt) and 43.5 us (slow corner) when it
+rises from 0 V, so a charger that acts on a hot-plug should allow 50 us.
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
 with VDD and EN at 0 V and the cell at 4.4 V every output stays low: at most

@@ -88,10 +88,58 @@ leaves saturation once TAP300 passes about 1.5 V (a pin of 3.75 V at the fast
 corner, 4.0 V at tt), and the sub-tap pairs above a pin of 5.0 to 5.25 V, so
 their gate charge is nonlinear and moves with the corner. Another trim of the
 sub-taps would only trade ss against ff. A pair with a quarter of the gate
-area, as the start-up repair needs, cuts this charge by four, so
-``tap_settling`` stays pending until then. REF425 and REF440 take a kick from
+area, as the start-up repair needs, cuts this charge by four; the next note
+tries it. REF425 and REF440 take a kick from
 their pairs' REF-side gates after a large move as well (about 19 mV at the pin
 at 5 us, 9 to 12 mV at 20 us), and the function bench counts it.
+
+**Pairs of 40/2 um, second attempt at the large-move rows.** The input pairs
+now have a quarter of the gate area of 80/4 um (0.78 mV offset sigma against
+0.39 mV), which cuts the gate charge that they swing onto the taps. At the
+operating point a 40/2 um gate holds 0.114 pF against 0.445 pF (ngspice AC at
+1.2 V on the gate, 0.55 V on the source), but balance strips cut in that
+proportion (0.257) left the sub-taps 65 mV off at the pin 20 us after the
+hot-plug and 68.7 mV at worst (function bench, tt): over a large move the pair
+is off for part of the way and its overlap goes with W, not with W*L. With
+every balance strip at 0.4, 0.5 and 0.6 of its old length the function bench
+at tt gave 20.2, 13.6 and 47.2 mV, TAP300 and the sub-taps crossing zero at
+different lengths, so the TAP300 strip is now 0.43 of its old length (301 um)
+and the sub-tap strips 0.463 (202.3 and 194.5 um). REF425 and REF440 take
+6.34 pF, and the redrawn pair leaves 25 fF of wiring on each tap against 53.
+
+The function bench on the extracted bank then gives a largest tap error 20 us
+after a step of 1.24 mV at tt, 5.43 mV at the slow corner and 5.89 mV at the
+fast corner (against 5.2 to 7.9 mV with 80/4 um pairs), and the landing above
+4.40 V from 0 V is followed in 14.9 us at tt, 43.5 us at the slow corner and
+6.5 us at the fast corner (against 27 to 56 us). At the slow corner at 27 °C the
+error is 6.0 mV and at 3.3 V 5.4 mV, and at the fast corner at 27 °C 7.2 mV,
+so it moves with the process corner, not the temperature or the supply: the
+sub-taps lag after a rise at ss and lead at ff by about 5.5 mV at the pin,
+which is about a tenth of the pair's gate charge over the move. TAP300 is
+within 0.9 mV everywhere. Another trim would only move the error from one
+corner to the other, and a larger sub-tap capacitance cuts it only as
+exp(-20 us / RC) / C allows (about a third for twice the MIM). Both rows stay
+pending with this second attempt recorded. The same runs gave the trip centres
+within 0.1 mV of the 80/4 um pairs' at tt, the hysteresis within 0.5 %, the
+noise 0.353 mV against 0.378 mV, and the SPEED-toggle margin 3.46 mV at tt.
+
+**Sub-tap pairs of 12 pF, third attempt at the large-move rows.** What the
+second attempt left is charge that the corners move, and it lands on a sub-tap
+as 1/C and decays with the tap's own RC, so the sub-tap pairs and the REF
+filters were doubled (8.10 and 3.88 pF on TAP440, 8.38 and 3.60 pF on TAP425,
+12.3 pF on REF425 and REF440, each bottom plate less the 0.1 pF of wiring and
+gate it already took up) and the TAP300 bottom plates cut by the 2.5 pF that the
+larger sub-tap pairs put on TAP300, 24 pF of MIM more in all (about
+16,000 um2). The function bench on the extracted bank then gave a largest tap
+error 20 us after a step of 0.67 mV at tt, 3.07 mV at the slow corner and
+3.69 mV at the fast corner, and the landing above 4.40 V was followed in 13.6,
+26.1 and 7.1 us. At the slow corner the 4.40 V input was still 4.6 mV short 20 us
+after that landing: TAP440 lagged 3.0 mV at the pin and REF440 stood 1.4 mV high
+from its pair's REF-side gate. So both rows would still be missed, and the
+parks bench at the slow corner then stopped with "timestep too small" at node
+vdd at 74.7 ms, so the larger pairs are not in the design. Both rows stay
+pending after three recorded attempts. The start-up repair's REF networks,
+matched to each pair's own charge, are the next place to take this up.
 
 Bias
 ----
@@ -315,6 +363,33 @@ A trip run at tt took 189 s against 98 s on the schematic, with the same number
 of time points. A maximum time step of 10 us in the trip benches would have
 halved that, but 3 of 30 mismatch samples of trip_fast at the slow corner then
 stopped with "timestep too small" at node vdd, so the step stays at 5 us.
+
+**The bank's dummies took a quarter of every run.** Each time point of a run
+of the whole monitor is spent mostly in the PSP model of the 345 hv MOS
+devices, and 93 of them, after Magic merged some, were dummies with every
+terminal on one rail: the end of every unit column, the z slots and the ends of
+the pair, cascode and output rows. A trip_fast run at tt (the deck that signoff
+wrote, run by hand) took 31.8 s as extracted and 23.0 s with those 93 lines
+taken out of the netlist, with every centre and hysteresis within 0.003 mV.
+The dummies now form no device. A column's end and z slots are Activ islands
+of the unit's outline, tied to their rail by a row of contacts, so the units
+beside them keep the same diffusion and trench around them; a row's end
+dummies are the unit's gate poly at the row's pitch on the trench, tied to the
+rail, so the end units' gates are etched among neighbours like the inner ones.
+The extracted bank now has 225 transistors, DRC is clean and LVS matches
+(``signoff run signoff/bank.toml``), and the function bench at tt took 150 s
+against 200 s. With the 40/2 um pairs as well, the clean-clone run of
+``.ci/run`` at commit cc5e526 took 22.8 minutes and 131 CPU-minutes on 8 cores
+(29.3 minutes and 174 CPU-minutes at commit 7ff2f4e), and 65.9 minutes pinned
+to two cores.
+
+**A faster trip ramp saves little.** The trip_slow bench at tt took 24.7 s
+with its slow ramps at 8 mV/ms against 26.1 s at 4 mV/ms: the run's time goes
+into the physical start (about 700 time points in the first 200 us) and its
+nine latch flips (about 130 points each, at several times the cost of a quiet
+point), not the ramps. The centres moved by under 0.1 mV, but the standing
+hysteresis at 3.00 V went from 27.20 to 28.10 mV, so the mismatch samples
+ramp at the bench's rates like the rest.
 
 **The noise bench read devices inside the bank.** The extracted bank names its
 devices X0 to X311 and its inner nets as instance_net (xo300_x), so the

@@ -11,7 +11,7 @@ are from the same command with the extracted bank, as ``.ci/run`` ran it on
 commit af29e5c, and the last seven rows, from the second review of the plan,
 as it ran on commit 1b18233, apart from the rows of the bank's wiring, the
 large pin move, the CI time and the SPEED-toggle park, whose figures come from
-the run of commit 7ff2f4e that the README lists.
+the run of commit cc5e526 that the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,8 @@ the run of commit 7ff2f4e that the README lists.
        short pair and a slope factor of 1.15 to 1.25 give 10 to 15 mV with
        alpha = 8/7.
      - serious
-     - NMOS cascodes at VCAS on the pair drains, pair 80/4 um, alpha = 7/6.
+     - NMOS cascodes at VCAS on the pair drains, pair 80/4 um (40/2 um since the
+       large-move rows' second attempt), alpha = 7/6.
      - ``hysteresis_300_slow`` and ``_fast`` at every corner. Met, 25.0 mV
        at worst (slow corner, fast mode).
    * - Gate-drain kickback at TAP425 and TAP440 when the latch flips in fast
@@ -187,33 +188,38 @@ the run of commit 7ff2f4e that the README lists.
      - The bank is redrawn with each channel's nets inside the channel: units
        in columns with their tracks over the gates and drains, Metal3 straps,
        Metal4 risers, and only ports and rails on the spines. OUTA carries
-       42.6 fF (about 24 fF of metal, the rest the load gates' poly), x 4.9 fF
-       and the tail 39.2 fF. The delay rows are also judged at ss, 3.6 V, 0 °C.
+       42.8 fF (about 24 fF of metal, the rest the load gates' poly), x 4.9 fF
+       and the tail 27.8 fF. The delay rows are also judged at ss, 3.6 V, 0 °C.
      - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met, 26.7
-       and 3.12 us. The step bench at tt gives 1.20 and 1.16 times the
-       schematic's delays (design notes).
+       and 3.07 us. The step bench at tt gave 1.20 and 1.16 times the
+       schematic's delays with the 80/4 um pairs (design notes).
    * - A large pin move leaves TAP300 13 mV off at the pin for 100 us, so a
        brown-out landing 10 mV past the 3.00 V trip is seen 0.5 ms late.
      - serious
      - The string's strip bodies are split between VSS and a VBAT well so that
        their capacitance divides like the resistors, and shorted rhigh strips
-       balance the comparator gates. The function bench lands the pin 10 mV
+       balance the comparator gates, and the input pairs are 40/2 um, with a
+       quarter of the gate charge. The function bench lands the pin 10 mV
        past the 3.00 V lower trip after 4.40 V and past the 4.40 V upper trip
        after 0 V, and gives the tap error 20 us after every step.
-     - ``landing_delay``: 27 to 56 us against 20 us, and ``tap_settling``:
-       5.2 to 7.9 mV against 2 mV. Both open: what remains is the pairs' gate
-       charge, which the start-up repair cuts.
+     - ``landing_delay``: 6.5 to 43.5 us against 20 us, met at tt and at the
+       fast corner, and ``tap_settling``: 1.2 to 5.9 mV against 2 mV, met at
+       tt. Both open after three recorded attempts: what remains is the share
+       of the pairs' gate charge that moves with the process corner.
    * - A fourth channel would take CI over 120 minutes on a machine with two
        cores.
      - minor
      - The physical start, a function bench of three runs, trip benches with
-       nine latch flips a run, and a start-up fault aimed at the supply bench.
+       nine latch flips a run, a start-up fault aimed at the supply bench, and
+       dummies drawn so that they form no device, which took a quarter of
+       every run's time.
      - The time of ``.ci/run``, in the README. With three channels it took 24.4
        minutes and 151 CPU-minutes on 8 cores at commit 1b18233 (78.1 minutes
        pinned to two cores), and 29.3 minutes and 174 CPU-minutes at commit
        7ff2f4e, whose benches park in both modes, land the pin after large
-       moves and take shorter steps where latch flips stopped runs. Open: over
-       the 25 minutes and 150 CPU-minutes aimed at.
+       moves and take shorter steps where latch flips stopped runs. At commit
+       cc5e526 it took 22.8 minutes and 131 CPU-minutes on 8 cores, and 65.9
+       minutes pinned to two cores. Met for three channels.
    * - The supply bench can pass with the reference dead.
      - minor
      - It reads the voltage across the bias loop's resistor and gives no
@@ -226,8 +232,8 @@ the run of commit 7ff2f4e that the README lists.
        inside each, starting in the other mode, and judges the distance left
        to the trip of the mode that SPEED enters.
      - ``speed_toggle_margin``, ``speed_toggle_clean`` and
-       ``speed_toggle_kick``. Met, but with 0.012 mV left at the fast corner:
-       the latched comparators' channel charge moves TAP300 and the sub-taps
+       ``speed_toggle_kick``. Met, with 2.3 mV left at worst (slow corner);
+       with the 80/4 um pairs only 0.012 mV was left at the fast corner
        (design notes).
    * - The hysteresis rows included the ramp lag.
      - minor

@@ -31,7 +31,7 @@ pin, so the ladder stays connected when the monitor is off.
 |---|---|---|
 | ladder | `cells/ladder.sp` | 935 rhigh units in 59 instances, taps at 374, 264 and 255 units. MIM pairs compensate TAP300 (45 and 65 pF) and each sub-tap, half the strips lie over a well on VBAT so that their body capacitance divides like the string, and REF425 and REF440 reach their comparators through an RC matched to their sub-taps. |
 | bias | `cells/bias.sp` | Weak-inversion beta multiplier, I = UT ln(8)/R = 20 nA, with start-up, EN power-down, three 20 nA outputs and VCAS (1.6 V). |
-| comparator | `cells/comparator.sp` | NMOS pair 80/4 um with cascodes, diode loads of 6 units and cross-coupled loads of 7 units (alpha = 7/6). |
+| comparator | `cells/comparator.sp` | NMOS pair 40/2 um with cascodes, diode loads of 6 units and cross-coupled loads of 7 units (alpha = 7/6). |
 | output_stage | `cells/output_stage.sp` | Mirrors of the diode loads into one rail-to-rail node, an inverter, and the EN pull-down. |
 | bank | `cells/bank.sp` | Three comparators with output stages and tail mirrors (2 units in slow mode, 25 in fast mode, where SPEED grounds the sources of the 23 extra units). |
 | monitor | `cells/monitor.sp` | The top level, with estimated wire loads. |
@@ -48,11 +48,11 @@ n-tap ring, and all of it sits in thick oxide.
 
 | Group | Drawn as | Matching |
 |---|---|---|
-| Input pair | 8 fingers of 20/4 um in two rows | ABBA over BAAB, common centroid, a dummy at each row end |
-| Cascodes | 4 fingers of 10/2 um in a row over the pairs | AABB, mirrored about the middle, a dummy at each end |
-| Load units and output mirrors | 30 units of 1/10 um in 4 columns of 9, with 4 inner dummies | Side B's two columns mirror side A's about the middle (diode, cross-coupled and mirror units alike), a dummy at each column end |
-| Tail mirror | 26 units of 1/8 um and one inner dummy in 3 columns of 9 | Reference unit in the centre with the two slow-mode units above and below it, a dummy at each column end |
-| Output stage NMOS, SPEED switch | 1/4 um mirror, short switches | Mirror pair beside a dummy, the 4 um SPEED switch between dummies |
+| Input pair | 8 fingers of 10/2 um in two rows | ABBA over BAAB, common centroid, a dummy gate at each row end |
+| Cascodes | 4 fingers of 10/2 um in a row over the pairs | AABB, mirrored about the middle, a dummy gate at each end |
+| Load units and output mirrors | 30 units of 1/10 um in 4 columns of 9, with 4 inner dummy islands | Side B's two columns mirror side A's about the middle (diode, cross-coupled and mirror units alike), a dummy island at each column end |
+| Tail mirror | 26 units of 1/8 um and one inner dummy island in 3 columns of 9 | Reference unit in the centre with the two slow-mode units above and below it, a dummy island at each column end |
+| Output stage NMOS, SPEED switch | 1/4 um mirror, short switches | Mirror pair beside a dummy gate, the 4 um SPEED switch between dummy gates |
 
 The load and tail units stand in columns. Each net of a column has a vertical
 Metal2 track, the drains of a column share one track right over their
@@ -61,9 +61,13 @@ stub of one latch node crosses the other's gates. Metal3 straps join the
 columns, and nets that join blocks of a channel climb on Metal4 risers inside
 the channel. Only ports and rails reach the Metal4 spines at the right, where
 the ports are labelled. Each latch node carries about 24 fF of metal, node x
-5 fF and the tail 39 fF (design notes). Each NMOS row and column sits on
+5 fF and the tail 28 fF (design notes). No dummy forms a transistor: a
+column's dummies are Activ islands of the unit's outline tied to the rail, and
+a row's are the unit's gate poly on the trench, so the extracted bank holds
+only the 225 working transistors, which makes every run of the monitor about a
+quarter faster. Each NMOS row and column sits on
 substrate-tie rails, so every NMOS is within a few um of a tie. The bank is 58
-by 423 um (24,685 um2, the bank.area_um2 figure of `signoff run
+by 363 um (21,179 um2, the bank.area_um2 figure of `signoff run
 signoff/bank.toml`).
 
 ![The drawn bank, channel 300 at the bottom](doc/figures/bank_layout.png)
@@ -87,7 +91,7 @@ ladder's Thevenin impedance.
 ## Results
 
 Every figure below comes from `signoff run signoff/monitor.toml` as `.ci/run`
-ran it on a clean clone of commit 7ff2f4e beside a copy of `shared/`, with an
+ran it on a clean clone of commit cc5e526 beside a copy of `shared/`, with an
 empty HOME. Each row except the two model rows is measured on the whole monitor
 with the bank as extracted from its layout (capacitance only) and the ladder and
 the bias block as schematics with their estimated wire loads, which signoff's
@@ -107,6 +111,8 @@ caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 
 | Run of `.ci/run` | Wall time | User CPU time |
 |---|---|---|
+| 8 cores, commit cc5e526 (dummies that form no device, 40/2 um pairs) | 22.8 min (monitor rows 17.1 min, its faults 5.7 min) | 131 min |
+| 2 cores (`taskset -c 0,1`), commit cc5e526, with other simulations on the other six cores for most of the run | 65.9 min (monitor rows 57.8 min, its faults 7.9 min) | 122 min |
 | 8 cores, commit 7ff2f4e (bank redrawn, ladder bodies split, parks in both modes, function landings) | 29.3 min (monitor rows 22.1 min, its faults 7.1 min) | 174 min |
 | 8 cores, commit 1b18233 | 24.4 min (monitor rows 18.0 min, its faults 6.3 min) | 151 min |
 | 8 cores, commit 26b3b3f (documents since 1b18233, same benches, same verdicts) | 23.8 min | 147 min |
@@ -117,41 +123,41 @@ caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 |---|---|---|---|---|---|---|---|
 | One clean thermometer transition per threshold, ramp up and down, both modes (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | One clean thermometer transition per threshold, ramp up and down, both modes | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.9926 | V | fast, 3sigma of 30 samples | 2.9926 | 3.0064 | met on the schematic |
-| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2386 | V | slow, 3sigma of 30 samples | 4.2386 | 4.2611 | met on the schematic |
-| Window centre, 4.40 V threshold, slow mode | at least 4.365, at most 4.435 | 4.3853 | V | slow, 3sigma of 30 samples | 4.3853 | 4.4136 | met on the schematic |
-| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9922 | V | fast, 3sigma of 30 samples | 2.9922 | 3.0067 | met on the schematic |
-| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.239 | V | slow, 3sigma of 30 samples | 4.239 | 4.2605 | met on the schematic |
-| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.3857 | V | slow, 3sigma of 30 samples | 4.3857 | 4.4133 | met on the schematic |
+| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.9912 | V | slow, 3sigma of 30 samples | 2.9912 | 3.0084 | met on the schematic |
+| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2323 | V | fast, 3sigma of 30 samples | 4.2323 | 4.2654 | met on the schematic |
+| Window centre, 4.40 V threshold, slow mode | at least 4.365, at most 4.435 | 4.3815 | V | slow, 3sigma of 30 samples | 4.3815 | 4.4158 | met on the schematic |
+| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9918 | V | slow, 3sigma of 30 samples | 2.9918 | 3.0078 | met on the schematic |
+| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.2322 | V | fast, 3sigma of 30 samples | 4.2322 | 4.2656 | met on the schematic |
+| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.3819 | V | slow, 3sigma of 30 samples | 4.3819 | 4.4156 | met on the schematic |
 | Window centre, 2.00 V threshold, slow mode | at least 1.965, at most 2.035 |  | V |  |  |  | not measured |
 | Window centre, 2.00 V threshold, fast mode | at least 1.965, at most 2.035 |  | V |  |  |  | not measured |
-| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 25.641 | mV | slow | 25.641 | 29.786 | met on the schematic |
-| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 41.838 | mV | fast | 35.767 | 41.838 | met on the schematic |
-| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 43.28 | mV | fast | 37.088 | 43.28 | met on the schematic |
-| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 24.83 | mV | slow | 24.83 | 31.109 | met on the schematic |
-| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 44.057 | mV | fast | 35.274 | 44.057 | met on the schematic |
-| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 45.536 | mV | fast | 36.849 | 45.536 | met on the schematic |
+| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 25.632 | mV | slow | 25.632 | 29.67 | met on the schematic |
+| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 41.683 | mV | fast | 35.664 | 41.683 | met on the schematic |
+| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 43.118 | mV | fast | 36.904 | 43.118 | met on the schematic |
+| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 24.806 | mV | slow | 24.806 | 30.9 | met on the schematic |
+| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 43.688 | mV | fast | 34.947 | 43.688 | met on the schematic |
+| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 45.2 | mV | fast | 36.265 | 45.2 | met on the schematic |
 | Hysteresis, 2.00 V threshold, slow mode | at least 15, at most 60 |  | mV |  |  |  | not measured |
 | Hysteresis, 2.00 V threshold, fast mode | at least 15, at most 60 |  | mV |  |  |  | not measured |
-| Battery-referred rms noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | at most 2 | 0.37795 | mV | slow | 0.30631 | 0.37795 | met on the schematic |
-| Battery-referred rms noise, stretch | at most 1 | 0.37795 | mV | slow | 0.30631 | 0.37795 | met on the schematic (stretch) |
-| Delay, +-100 mV battery step, fast mode | at most 20 | 3.1154 | us | slow | 1.7569 | 3.1154 | met on the schematic |
-| Delay, +-100 mV battery step, slow mode | at most 100 | 26.565 | us | slow | 11.63 | 26.565 | met on the schematic |
-| Delay, fast mode, stretch | at most 10 | 3.1154 | us | slow | 1.7569 | 3.1154 | met on the schematic (stretch) |
-| Delay, +-100 mV battery step, fast mode, ss, 3.6 V, 0 C | at most 20 | 3.1193 | us | slow vdd=3.6 | 3.1193 | 3.1193 | met on the schematic |
-| Delay, +-100 mV battery step, slow mode, ss, 3.6 V, 0 C | at most 100 | 26.69 | us | slow vdd=3.6 | 26.69 | 26.69 | met on the schematic |
-| Supply current, slow mode, 3.3 V, 27 C | at most 1 | 0.3604 | uA | fast temp=27 vdd=3.3 | 0.2131 | 0.3604 | met on the schematic |
-| Supply current, fast mode, 3.3 V, 27 C | at most 12 | 2.785 | uA | fast temp=27 vdd=3.3 | 1.6471 | 2.785 | met on the schematic |
-| Battery-pin current at 4.4 V, 70 C, fast resistor corner | at most 100 | 87.016 | nA | fast temp=70 | 87.016 | 87.016 | met on the schematic |
-| Supply or enable rising to a running reference and valid outputs | at most 500 | 806.48 | us | fast | 749.95 | 806.48 | missed on the schematic |
+| Battery-referred rms noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | at most 2 | 0.37988 | mV | slow | 0.30904 | 0.37988 | met on the schematic |
+| Battery-referred rms noise, stretch | at most 1 | 0.37988 | mV | slow | 0.30904 | 0.37988 | met on the schematic (stretch) |
+| Delay, +-100 mV battery step, fast mode | at most 20 | 3.066 | us | slow | 1.6826 | 3.066 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode | at most 100 | 26.608 | us | slow | 11.539 | 26.608 | met on the schematic |
+| Delay, fast mode, stretch | at most 10 | 3.066 | us | slow | 1.6826 | 3.066 | met on the schematic (stretch) |
+| Delay, +-100 mV battery step, fast mode, ss, 3.6 V, 0 C | at most 20 | 3.071 | us | slow vdd=3.6 | 3.071 | 3.071 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode, ss, 3.6 V, 0 C | at most 100 | 26.736 | us | slow vdd=3.6 | 26.736 | 26.736 | met on the schematic |
+| Supply current, slow mode, 3.3 V, 27 C | at most 1 | 0.3604 | uA | fast temp=27 vdd=3.3 | 0.21307 | 0.3604 | met on the schematic |
+| Supply current, fast mode, 3.3 V, 27 C | at most 12 | 2.7855 | uA | fast temp=27 vdd=3.3 | 1.6472 | 2.7855 | met on the schematic |
+| Battery-pin current at 4.4 V, 70 C, fast resistor corner | at most 100 | 87.01 | nA | fast temp=70 | 87.01 | 87.01 | met on the schematic |
+| Supply or enable rising to a running reference and valid outputs | at most 500 | 806.51 | us | fast | 749.95 | 806.51 | missed on the schematic |
 | Peak loop gain of the self-biased reference loop | at most -3 | -9.6153 | dB | fast | -9.663 | -9.6153 | met on the schematic |
 | Output transitions per threshold crossing, one-hour 5 mV/min ramp with noise (model) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model trip centres against the transistors | at most 5 | 0.0593 | mV | slow | 0.0144 | 0.0593 | met on the schematic |
-| Largest tap error, at the pin, 20 us after each of the function bench's pin steps, fast mode | at most 2 | 7.866 | mV | slow | 5.237 | 7.866 | missed on the schematic |
-| Delay of the output whose trip the pin lands 10 mV past after a large move, fast mode | at most 20 | 56.12 | us | slow | 27.43 | 56.12 | missed on the schematic |
+| Model trip centres against the transistors | at most 5 | 0.0188 | mV | tt | 0.0025 | 0.0188 | met on the schematic |
+| Largest tap error, at the pin, 20 us after each of the function bench's pin steps, fast mode | at most 2 | 5.886 | mV | fast | 1.239 | 5.886 | missed on the schematic |
+| Delay of the output whose trip the pin lands 10 mV past after a large move, fast mode | at most 20 | 43.51 | us | slow | 6.457 | 43.51 | missed on the schematic |
 | No output moves when SPEED changes with the cell parked in a window or 5 mV inside a trip of the mode entered | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Least distance left at the pin between a parked comparator's input and the trip of the mode entered, after a SPEED change | at least 0 | 0.01229 | mV | fast | 0.01229 | 3.328 | met on the schematic |
-| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 1.052 | mV | fast | 0.449 | 1.052 | met on the schematic |
+| Least distance left at the pin between a parked comparator's input and the trip of the mode entered, after a SPEED change | at least 0 | 2.313 | mV | slow | 2.313 | 3.461 | met on the schematic |
+| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 0.672 | mV | slow | 0.3758 | 0.672 | met on the schematic |
 | Most edges of one output on one slow crossing of its threshold, slow mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Most edges of one output on one slow crossing of its threshold, fast mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Most edges of one output after one +-100 mV pin step, both modes and 5 us after SPEED rises | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -210,12 +216,12 @@ specification not built yet. Today that is the start-up row (outputs go to the
 wrong level for up to a few hundred microseconds after power-up, EN or a late
 VREF; three recorded repairs failed), the fourth threshold with its four rows,
 and two rows of the project's own on large pin moves: 20 us after a large move
-a tap is still 5 to 8 mV off at the pin where 2 mV is the aim, and an output
-whose trip the pin lands 10 mV past after a hot-plug from 0 V answers in 27 to
-56 us rather than 20 us. Both come from the input pairs' gate charge, which
-the start-up repair cuts as well. The 2-core time in the table of `.ci/run`
-times above is for commit 1b18233 and was not measured again, and CI now takes
-longer than the 25 minutes and 150 CPU-minutes aimed at for three channels. The corner crossings are in
+a tap is still up to 5.4 mV (slow corner) and 5.9 mV (fast corner) off at the
+pin where 2 mV is the aim, and an output whose trip the pin lands 10 mV past
+after a hot-plug from 0 V answers in 43.5 us at the slow corner rather than
+20 us. Both come from the part of the input pairs' gate charge that moves with
+the process corner, and each row has three recorded attempts. The corner
+crossings are in
 `doc/crossings.rst`. The design notes (`doc/design_notes.rst`) keep each design
 failure met so far, and the design review (`doc/design_review.rst`) keeps the
 faults found in the plan and in later reviews with the runs that cover them.
