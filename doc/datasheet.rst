@@ -141,11 +141,9 @@ Every curve below is made by ``make plots``, which runs the benches it names
 with ``signoff sim`` at tt (typical MOS and passives, 3.3 V, 27 °C unless the
 curve sweeps it), on the extracted bank with the ladder and the bias block as
 schematics, and then draws the PNGs with ``foycell_window/plots.py``. The
-PNGs here were made at commit 5eb538d, with every bench starting the monitor
-from VDD at 0 V and the standing hysteresis, but before the bank was redrawn
-and the ladder's strip bodies were split, so the delay curve shows the slower
-first layout (about 65 us in slow mode at tt against 20 us now). ``make plots``
-was not run again after that change.
+PNGs here were made from the netlists of commit cc5e526 (bank with 40/2 um
+pairs and dummies that form no device), the same as the clean-clone run whose
+figures the tables give.
 
 .. figure:: plots/trips_temperature.png
 
@@ -241,7 +239,7 @@ rises from 0 V, so a charger that acts on a hot-plug should allow 50 us.
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
 with VDD and EN at 0 V and the cell at 4.4 V every output stays low: at most
-27 mV at tt, slow and fast (pins bench), the charge that VREF's edge couples
+0.73 mV at tt, slow and fast (pins bench), the charge that VREF's edge couples
 onto an output whose inverter has no supply. The ladder still draws its pin
 current.
 
