@@ -122,6 +122,9 @@ exp(-20 us / RC) / C allows (about a third for twice the MIM). Both rows stay
 pending with this second attempt recorded. The same runs gave the trip centres
 within 0.1 mV of the 80/4 um pairs' at tt, the hysteresis within 0.5 %, the
 noise 0.353 mV against 0.378 mV, and the SPEED-toggle margin 3.46 mV at tt.
+With these pairs the step bench at tt gives 19.26 and 2.417 us on the extracted
+bank against 15.67 and 2.023 us on the schematic (``--schematic``), 1.23 and
+1.19 times.
 
 **Sub-tap pairs of 12 pF, third attempt at the large-move rows.** What the
 second attempt left is charge that the corners move, and it lands on a sub-tap

@@ -191,8 +191,9 @@ the run of commit cc5e526 that the README lists.
        42.8 fF (about 24 fF of metal, the rest the load gates' poly), x 4.9 fF
        and the tail 27.8 fF. The delay rows are also judged at ss, 3.6 V, 0 °C.
      - ``delay_slow_high_supply`` and ``delay_fast_high_supply``. Met, 26.7
-       and 3.07 us. The step bench at tt gave 1.20 and 1.16 times the
-       schematic's delays with the 80/4 um pairs (design notes).
+       and 3.07 us. The step bench at tt gives 1.23 and 1.19 times the
+       schematic's delays with the 40/2 um pairs, and gave 1.20 and 1.16
+       with the 80/4 um pairs (design notes).
    * - A large pin move leaves TAP300 13 mV off at the pin for 100 us, so a
        brown-out landing 10 mV past the 3.00 V trip is seen 0.5 ms late.
      - serious
