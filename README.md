@@ -111,6 +111,7 @@ caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 
 | Run of `.ci/run` | Wall time | User CPU time |
 |---|---|---|
+| 8 cores, commit e35f484 (documents since cc5e526, same benches, same verdicts and table) | 19.8 min (monitor rows 14.7 min, its faults 5.1 min) | 115 min |
 | 8 cores, commit cc5e526 (dummies that form no device, 40/2 um pairs) | 22.8 min (monitor rows 17.1 min, its faults 5.7 min) | 131 min |
 | 2 cores (`taskset -c 0,1`), commit cc5e526, with other simulations on the other six cores for most of the run | 65.9 min (monitor rows 57.8 min, its faults 7.9 min) | 122 min |
 | 8 cores, commit 7ff2f4e (bank redrawn, ladder bodies split, parks in both modes, function landings) | 29.3 min (monitor rows 22.1 min, its faults 7.1 min) | 174 min |
