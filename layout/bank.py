@@ -134,10 +134,13 @@ def channel(tag):
 
     pair = {"A": (da, inp), "B": (db_, inm)}
     pair_rows = []
+    tracks = [da, inp, tail, inm, db_]
     for pattern in PAIR:
         devices = [dummy(2, 10)] + [unit(2, 10, *pair[side], tail) for side in pattern] + [dummy(2, 10)]
-        # each input beside its own pair drain, with the tail between the inputs
-        pair_rows.append(("row", devices, [da, inp, tail, inm, db_]))
+        # each input beside its own pair drain, with the tail between the inputs; the second
+        # row takes the tracks in the other order, so that each side has one near and one far
+        pair_rows.append(("row", devices, tracks))
+        tracks = tracks[::-1]
     cascode = {"A": (outa, da), "B": (outb, db_)}
     cascode_row = [dummy(2, 10)] + [unit(2, 10, cascode[side][0], "VCAS", cascode[side][1])
                                     for side in CASCODE] + [dummy(2, 10)]
