@@ -26,8 +26,10 @@ vpin pinsrc 0 pwl(0 4.5 11m 4.5 11.1m 4.4 12.5m 4.4 12.5001m 2.7 13.5m 2.7 13.50
 + 19.5m {low_landing} 19.5001m 0 22.5m 0 22.5001m {high_landing} 23.5m {high_landing})
 rpin pinsrc vbat {rpin}
 
-* Steps up to 20 us (5 us for the edges), with the trip benches' truncation-error limit. The
-* trip run takes their charge tolerance too, ngspice's default of 1e-14 C.
+* Steps up to 20 us on the ramps, 10 us in the trip run and 5 us for the edges, with the
+* trip benches' truncation-error limit. The trip run takes their charge tolerance too,
+* ngspice's default of 1e-14 C. With 20 us it stopped once at a latch flip with "timestep
+* too small" at node vdd (ss, cap bcs).
 .options trtol=1 klu
 
 .include $ROOT/benches/fixture.inc
@@ -54,7 +56,7 @@ alterparam rtrip=1k
 option chgtol=1e-14
 reset
 let stop = trip_end
-tran 1u $&stop 0 20u
+tran 1u $&stop 0 10u
 let half = v(vdd)[length(v(vdd)) - 1]/2
 set half = "$&half"
 let up = -1

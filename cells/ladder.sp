@@ -81,60 +81,77 @@ xr57 high31 high30 VBAT rhigh w=0.5u l=418.2u $ 17 units
 xr58 high32 high31 VBAT rhigh w=0.5u l=418.2u $ 17 units
 xr59 VBAT   high32 VBAT rhigh w=0.5u l=418.2u $ 17 units
 
-* TAP300 speed-up pair
-* The pair divides as 561/374 with the sub-tap pairs and the wiring below it. Both sides
-* are large because the comparator gates' charge that no ratio follows, chiefly from
-* the 3.00 V pair leaving saturation above 1.5 V on the tap, moves the tap as 1/C.
-xctop1 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
-xctop2 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
-xctop3 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
-xctop4 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
-xctop5 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
-xctop6 VBAT   TAP300 cap_cmim w=70u l=71.32u $ 7.5 pF, one of six for 45 pF
-xcbot1 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
-xcbot2 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
-xcbot3 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
-xcbot4 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
-xcbot5 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
-xcbot6 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
-xcbot7 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
-xcbot8 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
-xcbot9 TAP300 VSS    cap_cmim w=70u l=68.70u $ 7.23 pF, one of nine for 65 pF
+* Speed-up capacitors
+* MIM alone divides each tap at its resistor ratio, so a tap follows a pin step at once
+* at every capacitor corner. Each bottom plate (MINUS) sits on the stiffest node its
+* capacitor touches, and its Metal5 parasitic to the substrate (7.136 aF/um2 over the
+* plate and 0.6 um around it) is a cparasitic below, which follows the MIM corner too.
 
-* TAP440 pair, 6 pF for under 1 mV per 5 fC kick
-* The bottom plates count the 25 fF that the drawn bank puts on each tap; ss and ff fall
-* either side of tt after a large pin move.
-xct440 TAP300 TAP440 cap_cmim w=51.9u l=51.9u $ 4.05 pF
-xcb440 TAP440 VSS    cap_cmim w=36.42u l=36.42u $ 1.99 pF
+* TAP300 pair, 374/561 with the sub-tap pairs and the plates and wiring below it
+* 110 pF keeps a 3.00 V pair's charge that no ratio follows under 1 mV at the pin.
+xctop1 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
+xctop2 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
+xctop3 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
+xctop4 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
+xctop5 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
+xctop6 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
+xcbot1 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
+xcbot2 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
+xcbot3 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
+xcbot4 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
+xcbot5 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
+xcbot6 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
+xcbot7 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
+xcbot8 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
+xcbot9 TAP300 VSS    cap_cmim w=70u l=65.815u $ 6.92 pF, one of nine for 62.3 pF
 
-* TAP425 pair, same kick size and trim
-xct425 TAP300 TAP425 cap_cmim w=52.8u l=52.8u $ 4.19 pF
-xcb425 TAP425 VSS    cap_cmim w=35.08u l=35.08u $ 1.85 pF
+* TAP440 pair, 255/119 of TAP300 with the tap's 25 fF wire
+* 12 pF because the pair's gate charge moves with the MOS corner and lands on the tap
+* as 1/C; the error 20 us after a move goes as exp(-20 us/RC)/C with 6.5 MOhm.
+xct440a TAP440 TAP300 cap_cmim w=52.225u l=52.22u $ 4.09 pF, half of 8.18 pF
+xct440b TAP440 TAP300 cap_cmim w=52.225u l=52.22u $ 4.09 pF, half of 8.18 pF
+xcb440  TAP440 VSS    cap_cmim w=50.285u l=50.29u $ 3.79 pF
+
+* TAP425 pair, 264/110 of TAP300, same size and reason
+xct425a TAP425 TAP300 cap_cmim w=53.135u l=53.14u $ 4.24 pF, half of 8.47 pF
+xct425b TAP425 TAP300 cap_cmim w=53.135u l=53.14u $ 4.24 pF, half of 8.47 pF
+xcb425  TAP425 VSS    cap_cmim w=48.335u l=48.335u $ 3.50 pF
+
+* Bottom plates
+xpl300 TAP300 VSS cparasitic c=82.87f $ the four sub-tap top capacitors', 20.4 and 21.1 fF each
+xplbat VBAT   VSS cparasitic c=221f $ the six TAP300 top capacitors', 36.9 fF each
 
 * Gate balance
-* The comparator gates do not follow the MIM corner, so these strips balance them with
-* body capacitance to the VBAT well, which does not follow it either. Each strip has both
-* ends on its tap and serves as a capacitor only. A 40/2 um gate holds 0.11 pF at its
-* operating point, but over a large pin move it swings more charge than that (it is off
-* for part of the move, and its overlap scales with W, not W*L), so the lengths are 0.43
-* (TAP300) and 0.463 (sub-taps) of those that balanced 80/4 um gates, trimmed by the
-* function bench's large moves at tt on the extracted bank.
-xg300 TAP300 TAP300 VBAT rhigh w=5u l=301u $ 0.153 pF
-xg425 TAP425 TAP425 VBAT rhigh w=5u l=202.3u $ 0.103 pF
-xg440 TAP440 TAP440 VBAT rhigh w=5u l=194.5u $ 0.099 pF
+* The comparator gates, the strip bodies, the MIM perimeters and the bank's wiring have no
+* MIM corner. Each tap gets corner-free capacitance to VBAT for them, a/(1-a) times their
+* load to VSS (a the tap's share of the pin), as the body of a shorted rhigh strip over
+* the VBAT well (the kit's r3_cmc body terms, 90 aF/um2 and 25 aF/um). The gates' share
+* was trimmed by the function bench's large moves to sit between the slow and fast
+* corners, where their charge over a move differs by about 6 %.
+xg300 TAP300 TAP300 VBAT rhigh w=5u l=215.635u $ 108.5 fF
+xg425 TAP425 TAP425 VBAT rhigh w=5u l=99.775u $ 50.6 fF
+xg440 TAP440 TAP440 VBAT rhigh w=5u l=96.16u $ 48.8 fF
 
 * VREF filters
-* REF425 and REF440 see the same R and C as their sub-taps (6.2 and 6.5 MOhm Thevenin,
-* 6.3 pF of MIM, pair, balance and string), so a kick from the comparator's pair, as when
-* SPEED moves its tail, lands on both inputs alike. TAP300 sits on 113 pF and needs no
-* match.
+* REF425 and REF440 see about the R and C of their sub-taps (6.2 and 6.5 MOhm Thevenin,
+* 12.25 pF), so a kick from a comparator's pair, as when SPEED moves its tail, lands on
+* both of its inputs alike. TAP300 sits on 110 pF and needs no match.
 xrf425a VREF   rf425a VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
 xrf425b rf425a rf425b VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
 xrf425c rf425b REF425 VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
-xcf425  REF425 VSS    cap_cmim w=65.0u l=65.0u $ 6.34 pF, the sub-tap's capacitance
+xcf425a REF425 VSS    cap_cmim w=63.855u l=63.855u $ 6.13 pF, half of 12.25 pF
+xcf425b REF425 VSS    cap_cmim w=63.855u l=63.855u $ 6.13 pF, half of 12.25 pF
 xrf440a VREF   rf440a VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
 xrf440b rf440a rf440b VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
 xrf440c rf440b REF440 VSS rhigh w=0.5u l=664.2u $ 27 units, a third of 6.5 MOhm
-xcf440  REF440 VSS    cap_cmim w=65.0u l=65.0u $ 6.34 pF, the sub-tap's capacitance
+xcf440a REF440 VSS    cap_cmim w=63.865u l=63.865u $ 6.13 pF, half of 12.25 pF
+xcf440b REF440 VSS    cap_cmim w=63.865u l=63.865u $ 6.13 pF, half of 12.25 pF
+
+* VBAT wells
+* The n-wells under the VBAT strip bodies and the balance strips, one each. The kit has
+* no plain n-well diode, so an isolbox with its p-well tied to the well stands in: what
+* is left of it is the kit's n-well-to-substrate junction.
+xwell1 VBAT VBAT VSS isolbox w=47u l=422u $ 30 strips at 1.5 um pitch, 1 um enclosure
+xwell2 VBAT VBAT VSS isolbox w=21.5u l=218u $ three balance strips at 6.5 um pitch
 
 .ends ladder
