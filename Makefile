@@ -5,8 +5,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function parks trip_slow trip_fast noise step supply battery startup stability
 CROSSINGS := slow_hot,fast_cold,fast_low,slow_high,slow_bcs,fast_wcs,sf_cold,fs_cold,slow_hot_high,fast_cold_low,sf_hot,fs_hot
-CROSSING_BENCHES := battery stability supply noise step startup trip_slow
+CROSSING_BENCHES := battery stability supply noise step startup trip_slow pins
 CROSSING_JOBS ?= 4
+# the large pin moves with the capacitor corner crossed against the MOS corner
+CAP_CROSSINGS := slow_capbcs,fast_capwcs
 
 .PHONY: sim test pending layout signoff check crossings plots
 
@@ -51,7 +53,10 @@ crossings: layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/signoff/crossings.$$bench || status=1; \
-	done; exit $$status
+	done; \
+	$(SIGNOFF) sim benches/crossings.toml function --corner $(CAP_CROSSINGS) --samples 0 -j 2 \
+	  --out build/signoff/crossings.function || status=1; \
+	exit $$status
 
 
 # the datasheet's typical curves: their runs at tt, outside CI, then the PNGs in doc/plots.

@@ -5,6 +5,8 @@
 * supply, enable and reference, each with its own edge; every case starts with the supply at 0 V
 vsup sup 0 pwl(0 0 {tv} 0 {tv+tr} {vdd})
 rsup sup vdd 10
+.param cdec=1n
+cdec vdd 0 {cdec}
 ven ensrc 0 pwl(0 0 {te} 0 {te+ter} {vdd})
 ren ensrc en 1k
 vrefsrc refsrc 0 pwl(0 {r0*vref} {tr0+1n} {r0*vref} {tr0+101n} {vref})
