@@ -5,7 +5,7 @@ CI signs the monitor off at three corners, which pair slow MOS with cold, low
 supply and wcs passives (slow) and fast MOS with hot, high supply and bcs
 passives (fast). The crossings below are the other combinations inside the
 specified ranges. ``make crossings`` runs the battery, stability, supply,
-noise, step, startup and trip_slow benches once at each of them, outside CI,
+noise, step, startup, trip_slow and pins benches once at each of them, outside CI,
 with ``signoff sim benches/crossings.toml BENCH --corner ... --samples 0``,
 which adds the crossings of ``benches/crossings.toml`` to the monitor's
 configuration. The bank is the extracted layout, the ladder and the bias block
@@ -184,6 +184,50 @@ kick at a transition, from ``signoff sim benches/crossings.toml function
 --corner sf_cold`` at commit be8cb80). No figure misses its limit. The
 slow-mode delay at slow_high keeps 5 us of margin, because the wiring of the
 drawn bank slows every latch (see the design notes).
+
+Large pin moves with the capacitor corner crossed
+-------------------------------------------------
+
+The locked corners tie cap wcs to ss and cap bcs to ff, while MIM moves against
+the MOS, the resistors and the balance capacitance of the ladder, which have no
+MIM corner. ``make crossings`` therefore also runs the function bench at
+slow_capbcs (ss, 3.0 V, 0 °C, wcs resistors, bcs capacitors) and fast_capwcs (ff,
+3.6 V, 70 °C, bcs resistors, wcs capacitors), and judges its large pin moves by
+``tap_settling`` (at most 2 mV) and ``landing_delay`` (at most 20 us). At commit
+c15fdcc, with the trip run at 10 us steps (``signoff sim benches/crossings.toml
+function --corner tt,slow,fast,slow_capbcs,fast_capwcs --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 20 20
+
+   * - Corner
+     - Clean
+     - Tap error 20 us after a step (mV)
+     - Landing delay (us)
+   * - slow_capbcs
+     - 1
+     - 1.467
+     - 18.05
+   * - fast_capwcs
+     - 1
+     - 1.260
+     - 10.28
+   * - slow (locked)
+     - 1
+     - 1.162
+     - 17.75
+   * - fast (locked)
+     - 1
+     - 1.460
+     - 11.05
+   * - Limit
+     - at least 1
+     - 2
+     - 20
+
+Both crossings meet both rows. The same run at slow_capbcs with the trip run at
+20 us steps stopped with "timestep too small" at a latch flip (design notes).
 
 Start-up and trip points
 ------------------------

@@ -10,10 +10,11 @@ sg13_hv devices of IHP SG13G2 only, runs from 3.0 to 3.6 V over 0 to 70 °C, is
 continuous-time and has no logic.
 
 An rhigh ladder of 935 equal units (75 MOhm at 27 °C) divides the pin so that
-each tap equals the 1.2 V reference exactly at its threshold. MIM pairs make
-each tap follow a step of the pin at once, and half the strips lie over a well
-tied to the pin, so that the string's own capacitance divides like its
-resistors and draws no settling current through it. Three identical
+each tap equals the 1.2 V reference exactly at its threshold. MIM pairs that
+divide at the resistor ratios make each tap follow a step of the pin at once,
+at every capacitor corner, and half the strips lie over a well tied to the
+pin, so that the string's own capacitance divides like its resistors and draws
+no settling current through it. Three identical
 comparators compare the taps with the reference. Each is a cascoded NMOS pair
 in weak inversion with cross-coupled PMOS loads, and the loads' positive
 feedback (alpha = 7/6) sets the hysteresis. A 20 nA beta multiplier biases the
@@ -45,7 +46,9 @@ Pins
      - Function
    * - VBAT
      - 0 to 5.5 V
-     - Cell pin. Only the ladder and its capacitors connect to it.
+     - Cell pin. The ladder, its capacitors and the n-wells under its strips
+       connect to it, the wells with a junction to the substrate of about
+       2.4 pF at 0 V.
    * - VREF
      - 1.2 V
      - Reference from the chip's bandgap. It must be valid before EN rises.
@@ -97,6 +100,16 @@ Operating conditions
      - 10
      -
      - kOhm
+   * - VDD source impedance (as simulated)
+     -
+     - 10
+     -
+     - Ohm
+   * - VDD decoupling at the pin (as simulated)
+     - 20 p
+     - 1 n
+     -
+     - F
    * - Cell pin VBAT
      - 0
      -
@@ -117,7 +130,10 @@ and for the window centres over the mean ± 3 sigma of 30 fixed-seed mismatch
 samples at each corner; typ is the tt run without mismatch. The last column
 names the row of ``signoff/monitor.limits.toml`` or the bench and figure.
 Supply current is taken at 3.3 V and 27 °C at every corner, and the pin current
-at 70 °C. The hysteresis is the standing hysteresis that a creeping cell sees:
+at 70 °C. Every bench feeds VDD from a source behind 10 ohm with 1 nF on the
+pin, except the pin-current and pins benches, which have no decoupling. With
+20 pF at tt the function and start-up benches gave the same outputs (design
+notes). The hysteresis is the standing hysteresis that a creeping cell sees:
 the trip benches pass each threshold up at two rates (4 and 8 mV/ms in slow
 mode, 7 and 14 mV/ms in fast mode) and remove the ramp's lag. The lag grows
 more slowly than the rate, so about 2 to 3 mV of it remains in slow mode (the
@@ -128,10 +144,10 @@ here).
 
 The hysteresis depends on the load ratio alpha (1 % of alpha moves it by
 about 6.5 %), so its spread over mismatch matters as much as its corners.
-Over the 30 mismatch samples at tt it ran from 24.5 to 30.9 mV (3.00 V), 29.0
-to 43.7 mV (4.25 V) and 35.7 to 50.3 mV (4.40 V) in slow mode, and from 25.6 to
-29.4, 33.9 to 41.9 and 38.2 to 46.1 mV in fast mode (the sampled trip_slow and
-trip_fast runs of the sign-off run named above), with one sigma of 0.92 to 3.04
+Over the 30 mismatch samples at tt it ran from 23.6 to 31.6 mV (3.00 V), 29.4
+to 41.8 mV (4.25 V) and 32.5 to 47.1 mV (4.40 V) in slow mode, and from 25.3 to
+29.5, 33.8 to 40.4 and 36.1 to 43.7 mV in fast mode (the sampled trip_slow and
+trip_fast runs of the sign-off run named above), with one sigma of 0.90 to 3.11
 mV.
 
 Typical curves
@@ -196,15 +212,15 @@ Application notes
 -----------------
 
 **VREF before EN.** The comparators compare the taps with VREF, and REF425 and
-REF440 follow VREF through RC filters of about 38 us. VREF should be valid
+REF440 follow VREF through RC filters of about 80 us. VREF should be valid
 before EN rises. Until VREF arrives every comparator compares its tap with
 0 V, so with VREF arriving 0.2 ms after EN the outputs went high with EN, and
-the last wrong output fell 0.39 ms after VREF at tt and 0.54 ms after it at
+the last wrong output fell 0.43 ms after VREF at tt and 0.62 ms after it at
 the slow corner (startup, cell at 2.90, 4.10 and 4.32 V).
 
 **Settling after EN.** When the tails start, the input pairs' channel charge
 lifts the taps, and TAP300, which every sub-tap divides from, returns with its
-own time constant (17.9 MOhm on 108 pF). Each comparator input is within 1 mV
+own time constant (17.9 MOhm on about 112 pF). Each comparator input is within 1 mV
 (at the pin) of its final value 5.2 ms after EN at tt, and between 3.4 and
 7.1 ms over the three corners (startup, cell at 4.55 V, figures without a
 limit). Trips read within the first milliseconds after EN are
@@ -221,21 +237,26 @@ must hold off for the settling time above.
 
 **Choosing SPEED.** Slow mode draws at most 0.36 uA and answers a ±100 mV step
 within 26.7 us at worst (ss, 3.6 V, 0 °C); fast mode draws at most 2.8 uA and
-answers within 3.07 us there. SPEED may change at any time, and no output
+answers within 3.05 us there. SPEED may change at any time, and no output
 moves (parks bench). A change moves a parked comparator's input by up to
-0.67 mV (slow corner), mostly the channel charge that the comparators latched
+0.66 mV (slow corner), mostly the channel charge that the comparators latched
 far from their thresholds release into TAP300 and TAP425. A comparator parked
 5 mV inside a trip of the mode entered then keeps at least 2.3 mV of that
 distance (slow corner; 3.5 mV at tt). A step applied 5 us after SPEED rises
 meets the fast-mode delay.
 
-**Large pin moves.** After a brown-out, a drop to 0 V or a hot-plug, the taps
-are within 1.2 mV of their share at the pin 20 us later at tt, but up to 5.4 mV
-off at the slow corner and 5.9 mV at the fast corner, and within a few hundred
-microseconds of it (function bench, fast mode). An output whose trip the pin
-lands 10 mV past answers within 12 us when the pin falls from 4.40 V, and
-within 6.5 us (fast corner), 14.9 us (tt) and 43.5 us (slow corner) when it
-rises from 0 V, so a charger that acts on a hot-plug should allow 50 us.
+**Large pin moves.** After a brown-out, a drop to 0 V or a hot-plug, every tap
+is within 0.70 mV of its share at the pin 20 us later at tt, and within 1.46 mV
+over the three corners (function bench, fast mode). An output whose trip the
+pin lands 10 mV past answers within 11.8 us when the pin falls from 4.40 V, and
+within 11.1 us (fast corner), 14.2 us (tt) and 17.8 us (slow corner) when it
+rises from 0 V, so a charger that acts on a hot-plug should allow 20 us. With
+the capacitor corner crossed against the MOS corner (``make crossings``) the
+figures were 1.47 mV and 18.1 us at worst. The taps follow a move through MIM
+pairs that divide at the resistor ratios, and shorted rhigh strips balance the
+loads that have no MIM corner. Those strips rest on the kit's rhigh body
+capacitance, and a 20 % error in it would take the taps to about 10 mV and the
+landing to about 80 us (design notes).
 
 **Outputs with VDD absent.** Each output is driven by an inverter from VDD, so
 with VDD and EN at 0 V and the cell at 4.4 V every output stays low: at most
@@ -248,11 +269,12 @@ with the pin at 5.5 V every output is high, at tt, slow and fast (pins bench).
 At 5.5 V TAP300 sits at 2.2 V, under the supply, and the pin draws 56 to
 109 nA.
 
-**Pin current, enabled and disabled.** Only the ladder draws from the pin: 75
-MOhm at 27 °C, about 59 nA at 4.4 V. It stays connected when EN is low, so the
-pin current is the same enabled and disabled (battery bench, which takes the
-worst of both modes and both EN levels): 87.0 nA at 4.4 V, 70 °C and the
-fast resistor corner, against the specification's 100 nA.
+**Pin current, enabled and disabled.** The ladder draws the pin current: 75
+MOhm at 27 °C, about 59 nA at 4.4 V. The wells' junction adds under 0.1 nA at
+70 °C. The ladder stays connected when EN is low, so the pin current is the
+same enabled and disabled (battery bench, which takes the worst of both modes
+and both EN levels): 87.1 nA at 4.4 V, 70 °C and the fast resistor corner,
+against the specification's 100 nA.
 
 Open items
 ----------
@@ -260,7 +282,5 @@ Open items
 The pins bench has no row, so ``signoff run`` does not run it; its figures
 above come from ``signoff sim signoff/monitor.toml pins --corner tt,slow,fast``
 (the ``make plots`` run). Every figure not yet met is listed in
-``signoff/pending``. At the time of this datasheet these are the start-up row,
-the fourth threshold at 2.0 V with its four rows, which is later work, and two
-rows of the project's own on large pin moves (``tap_settling`` and
-``landing_delay``, see Large pin moves above).
+``signoff/pending``. At the time of this datasheet these are the start-up row
+and the fourth threshold at 2.0 V with its four rows, which is later work.

@@ -144,6 +144,90 @@ vdd at 74.7 ms, so the larger pairs are not in the design. Both rows stay
 pending after three recorded attempts. The start-up repair's REF networks,
 matched to each pair's own charge, are the next place to take this up.
 
+**The sub-taps' ratio rested on capacitance with no corner.** The sub-tap MIM
+pairs alone divided 1.8 % below their resistor ratio (TAP440: 4.05 pF over
+4.05 + 1.99 pF, 0.670 against 255/374 = 0.682), and the gate-balance strips,
+whose body capacitance has no corner, made up the rest at tt. The kit scales
+MIM and cparasitic by 1.1 at wcs and 0.9 at bcs and leaves the rhigh bodies,
+the MOS and the extracted wiring alone, so after a rise the sub-taps lagged at
+the slow corner and led at the fast corner. That was most of what the three
+attempts above left, not the pairs' gate charge. We now split every tap's
+capacitance into two groups and balance each on its own. The MIM areas and
+every cparasitic divide at the tap's resistor ratio, so TAP440's pair is
+255/119 of TAP300 counting the tap's 25 fF wire load. Everything with no MIM
+corner (the gates, the strip bodies, the MIM perimeters at 40 aF/um and the
+bank's extracted wiring) gets corner-free capacitance to VBAT of a/(1 - a)
+times its load to VSS, where a is the tap's share of the pin (0.375 for TAP440,
+0.393 for TAP425, 0.667 for TAP300), as the body of a shorted rhigh strip over
+the VBAT well. With the old 6 pF pairs resized this way, the function bench
+gave a largest tap error 20 us after a step of 1.31 mV at tt, 2.14 mV at the
+slow corner and 1.40 mV at the fast corner, and landings after 14.9, 17.8 and
+13.1 us (``signoff sim benches/crossings.toml function``).
+
+**The MIM bottom plates sat on the taps.** cap_cmim models the MIM core alone,
+and the six VBAT to TAP300 capacitors had their bottom plates (MINUS, Metal5)
+on TAP300, the sub-tap top capacitors theirs on TAP425 and TAP440. Each
+capacitor is now turned so that its bottom plate sits on the stiffest node it
+touches: VBAT for the TAP300 top capacitors, TAP300 for the sub-tap top
+capacitors and VSS for the rest. The plates' Metal5 to substrate capacitance
+(7.136 aF/um2 over the plate and 0.6 um around it) is in ``cells/ladder.sp`` as
+cparasitic, 221 fF on VBAT and 82.9 fF on TAP300, and TAP300's bottom
+capacitors are cut to keep its MIM group at 374/561.
+
+**What is left moves with the MOS corner, so the sub-tap pairs are 12 pF.**
+With the MIM corner gone, the sub-taps still led after every move at the slow
+corner and lagged after rises at the fast corner, because the pairs' charge
+over a move differs by about 6 % between ss at 0 °C and ff at 70 °C, and TAP300
+added up to 1 mV of its own from the 3.00 V pair, which leaves saturation above
+1.5 V on its tap. A linear balance cannot follow both, and the crossed
+capacitor corners made it worse (2.59 mV at ss with cap bcs, where the same
+charge lands on 10 % less). The error 20 us after a move goes as
+exp(-20 us / RC) / C with about 6.5 MOhm, so the sub-tap pairs are now 12 pF
+(8.2 and 3.8 pF on TAP440, 8.5 and 3.5 pF on TAP425) and the REF filters 12.25 pF,
+about 25 pF of MIM more than before (16,500 um2). With 9 pF the slow corner gave
+1.69 mV. The balance strips were then trimmed once between the slow and fast
+corners: two runs of the function bench at all five corners, with the strips'
+share cut by 4 and 8 fF per volt of pin (TAP300) and 0.35 and 0.7 fF/V (the
+sub-taps), gave the errors as a straight line in the cut, and a quarter of the
+first cut leaves the least worst case (1.49 mV predicted). The function bench
+then gave, as the tap error 20 us after a step and the landing delay:
+
+==============  ===================  ==================
+Corner          Tap error (mV)       Landing delay (us)
+==============  ===================  ==================
+tt              0.697                14.18
+slow            1.162                17.75
+fast            1.460                11.05
+slow, cap bcs   1.467                18.05
+fast, cap wcs   1.260                10.28
+==============  ===================  ==================
+
+(``signoff sim benches/crossings.toml function --corner
+tt,slow,fast,slow_capbcs,fast_capwcs --samples 0`` at commit c15fdcc.) Both
+rows are met with about 0.5 mV and 2 us to spare. The worst steps are the
+brown-out at ss with cap bcs, where the sub-taps lead, and the landing above
+4.40 V at the fast corner, where they lag.
+
+**The balance rests on the kit's rhigh body model.** Each balance strip's
+capacitance is the body term of the kit's r3_cmc rhigh model (90 aF/um2 and
+25 aF/um), which has no corner and no voltage dependence, while poly over a
+depleted n-well on VBAT has less, and a voltage-dependent amount. The strips
+are 108.5, 50.6 and 48.8 fF, and the large-move rows are very sensitive to
+them. With every balance strip 20 % smaller the function bench gave a tap
+error of 10.1, 8.4 and 12.2 mV and a landing after 82.2, 71.1 and 79.7 us (tt,
+slow, fast), and 20 % larger 10.3, 10.5 and 9.3 mV and 8.8, 11.9 and 5.9 us
+(scratch copies of the ladder with only the strip lengths changed). One
+percent of the strips moves the worst tap error by roughly half a millivolt.
+So the two rows hold only as far as the kit's body model holds for poly over
+the VBAT well, which no run here can check, and the string's own VBAT-body
+strips rest on the same model.
+
+**A 12 pF variant lost a run at EN.** Before the trim, the 12 pF ladder's
+function run at tt stopped with "timestep too small" at node vload#branch at
+51 us, as EN finished rising, in its edges run, while the 9 pF ladder and the
+trimmed 12 pF ladder ran there. Like the latch-flip failures in the bench notes,
+it moved away with a small change of the netlist and has no cause found.
+
 Bias
 ----
 
@@ -400,6 +484,19 @@ bench's probes of the output inverters and the pair no longer resolved. It
 now sets node x by its extracted name, reads each output at the fixture's load
 inverter, and checks the reference current that the bias block feeds into the
 bank in place of the tail current.
+
+**The pair drains carried different wiring.** Both pair rows took their
+Metal2 tracks in the same order (da, TAP, tail, REF, db), so da always had the
+near track and db the far one, and Magic gave 12.7 fF on da against 14.7 fF on
+db, and 3.16 fF from TAP to da against 3.58 fF from REF to db. The second row
+now takes the tracks in the mirrored order, so each drain has one near and one
+far track. The same extraction (``signoff run signoff/bank.toml``, channel 300)
+gives 13.5 and 14.0 fF, and 3.28 and 3.47 fF. What is left comes from the
+risers and the cascode row's tracks, whose lengths match (about 20.7 um of
+Metal2 on each drain) but whose neighbours do not: db's riser stands 1 um from
+OUTB's, and OUTA couples 0.51 fF into db against 0.03 fF from OUTB into da. The
+step bench at tt then gave 18.68 and 2.327 us on the extracted bank against
+15.72 and 2.022 us with ``--schematic``, 1.19 and 1.15 times.
 
 Benches and simulation
 ----------------------
@@ -701,6 +798,23 @@ match a tap's own pair charge only. With the ladder's strip bodies split
 between VSS and VBAT (ladder notes) the same park keeps 0.02 mV, so
 ``speed_toggle_margin`` is met with no room at the fast corner. The cure is
 less channel charge in the pairs, which the start-up repair needs as well.
+
+**The function bench's trip run stopped at a latch flip.** With the 12 pF
+ladder, its fast-mode trip run at ss with cap bcs stopped with "timestep too
+small" at node vdd at 74.7 ms, at a flip, with 20 us steps. With 10 us steps,
+as the parks bench takes, all five corners ran, and the trips it found moved by
+under 0.1 mV at every corner. The function bench's trip run now takes 10 us
+steps.
+
+**The outputs with 20 pF of supply decoupling.** Every transient bench that
+starts through ``benches/start.inc``, and the start-up bench, feeds VDD from a
+source behind 10 ohm with 1 nF on the pin, which is about 0.7 mm2 of MIM if it
+is on the chip. With 20 pF (``signoff sim signoff/monitor.toml function startup
+--corner tt --at cdec=20p``) the function bench was clean, with the same tap
+error (0.697 mV) and landing delay (14.18 us) as with 1 nF. The start-up bench
+gave the same 22 wrong-level edges as with 1 nF, each within 0.1 us of its time
+there, and the same 749.95 us. Those edges are the start-up fault that
+``signoff/pending`` lists, and the smaller decoupling added none.
 
 
 Model

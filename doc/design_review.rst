@@ -11,7 +11,10 @@ are from the same command with the extracted bank, as ``.ci/run`` ran it on
 commit af29e5c, and the last seven rows, from the second review of the plan,
 as it ran on commit 1b18233, apart from the rows of the bank's wiring, the
 large pin move, the CI time and the SPEED-toggle park, whose figures come from
-the run of commit cc5e526 that the README lists.
+the run of commit cc5e526 that the README lists. A review of the design as
+built added the last eight rows. Their figures come from the clean-clone run of
+``.ci/run`` on commit d30789c, and from the ``signoff sim`` runs that the design
+notes name, on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +206,10 @@ the run of commit cc5e526 that the README lists.
        quarter of the gate charge. The function bench lands the pin 10 mV
        past the 3.00 V lower trip after 4.40 V and past the 4.40 V upper trip
        after 0 V, and gives the tap error 20 us after every step.
-     - ``landing_delay``: 6.5 to 43.5 us against 20 us, met at tt and at the
-       fast corner, and ``tap_settling``: 1.2 to 5.9 mV against 2 mV, met at
-       tt. Both open after three recorded attempts: what remains is the share
-       of the pairs' gate charge that moves with the process corner.
+     - ``landing_delay`` and ``tap_settling`` at every corner. Both missed
+       after three recorded attempts (6.5 to 43.5 us and 1.2 to 5.9 mV), and
+       met since each tap's ratio is set by MIM alone (last rows): 11.05 to
+       17.75 us and 0.697 to 1.46 mV.
    * - A fourth channel would take CI over 120 minutes on a machine with two
        cores.
      - minor
@@ -241,3 +244,74 @@ the run of commit cc5e526 that the README lists.
      - The trip benches pass each band up at two rates and take the standing
        trips from them. What lag remains is in the design notes.
      - ``hysteresis_*`` rows at every corner. Met, 25.67 to 45.83 mV.
+   * - The sub-tap MIM pairs divided 1.8 % below their resistor ratio and
+       rhigh bodies with no corner made up the rest, so 20 us after a large
+       move the sub-taps were 5.4 mV off at the pin at the slow corner and
+       5.9 mV at the fast corner, and a landing above 4.40 V was seen after
+       43.5 us.
+     - serious
+     - MIM and cparasitic alone divide every tap at its resistor ratio. The
+       loads with no MIM corner (gates, strip bodies, MIM perimeters, the
+       bank's wiring) are balanced by rhigh bodies over the VBAT well at
+       a/(1 - a) times their load, trimmed once between the slow and fast
+       corners. The sub-tap pairs and REF filters are 12 pF, since the
+       pairs' charge still moves with the MOS corner.
+     - ``tap_settling`` and ``landing_delay`` at every corner, and the
+       function bench at ss, 3.0 V, 0 °C with cap bcs and at ff, 3.6 V,
+       70 °C with cap wcs (``make crossings``). Met, 1.467 mV and 18.05 us
+       at worst, both at ss with cap bcs (design notes).
+   * - The MIM bottom plates' parasitics were missing and sat on the taps:
+       about 221 fF on TAP300 and 20 fF on each sub-tap took the tap error to
+       17.8 mV and the landing to 171 us at tt.
+     - serious
+     - Each bottom plate is on the stiffest node its capacitor touches
+       (VBAT, TAP300, VSS), and every plate's Metal5 to substrate capacitance
+       is a cparasitic in ``cells/ladder.sp`` (221 fF on VBAT, 82.9 fF on
+       TAP300), within TAP300's MIM ratio.
+     - The same rows. Met.
+   * - The 2.00 V pair works in triode over most of the cell's range, and its
+       charge (0.35 pC from 1.2 to 2.64 V) is too large for a 6 pF sub-tap.
+     - serious
+     - Not built yet. TAP200 is to get a MIM pair of its own, sized for that
+       charge and built by the two rows above, with landings 10 mV past the
+       2.00 V trips.
+     - Open, with the fourth threshold in ``signoff/pending``.
+   * - The VBAT wells' junction to the substrate was not in the netlist, and
+       the pin table said only the ladder and its capacitors touch VBAT.
+     - minor
+     - Two wells in ``cells/ladder.sp``, 47 by 422 um and 21.5 by 218 um, as
+       the kit's n-well to substrate junction (an isolbox with its p-well tied
+       to the well, since the kit has no plain well diode). The pin tables name
+       it.
+     - ``battery_current`` (fast corner, 70 °C). Met, 87.1 nA against 87.0 nA
+       without the wells.
+   * - The balance strips assume the kit's rhigh body capacitance, which has
+       no corner and no voltage dependence, while poly over a depleted n-well
+       has less.
+     - minor
+     - No element of the kit with a modelled corner follows the gates
+       without the MIM corner, so the assumption is stated. A 20 % error in
+       every balance strip takes the tap error to 8.4 to 12.2 mV and the
+       landing to up to 82 us.
+     - Scratch runs of the function bench at tt, slow and fast with the
+       strips 20 % smaller and larger (design notes). Unmet in those runs;
+       the rows hold with the kit's model as it is.
+   * - Every bench decouples VDD with 1 nF, about 0.7 mm2 of MIM, and the
+       datasheet did not say so.
+     - minor
+     - The datasheet states the supply source and decoupling behind its
+       figures.
+     - The function and start-up benches at tt with 20 pF. Function clean
+       with the same figures, start-up with the same wrong-level edges as
+       with 1 nF and none added (design notes).
+   * - Small asymmetries in the extracted bank: da 12.7 against db 14.7 fF,
+       TAP to da 3.16 against REF to db 3.58 fF.
+     - minor
+     - The second pair row takes its tracks in the mirrored order.
+     - ``signoff run signoff/bank.toml``: 13.5 against 14.0 fF and 3.28
+       against 3.47 fF. Reduced, not removed (design notes).
+   * - VBAT at 5.5 V with VDD present has no row.
+     - minor
+     - None needed. The pins bench is in ``make crossings``.
+     - The pins bench at tt gave all three outputs high and 73.9 nA at the
+       pin at 5.5 V.

@@ -29,7 +29,7 @@ pin, so the ladder stays connected when the monitor is off.
 
 | Block | File | Contents |
 |---|---|---|
-| ladder | `cells/ladder.sp` | 935 rhigh units in 59 instances, taps at 374, 264 and 255 units. MIM pairs compensate TAP300 (45 and 65 pF) and each sub-tap, half the strips lie over a well on VBAT so that their body capacitance divides like the string, and REF425 and REF440 reach their comparators through an RC matched to their sub-taps. |
+| ladder | `cells/ladder.sp` | 935 rhigh units in 59 instances, taps at 374, 264 and 255 units. MIM pairs divide TAP300 (45 and 62 pF) and each sub-tap (12 pF) at the resistor ratios, with the bottom plates' parasitics as cparasitic. Half the strips lie over a well on VBAT so that their body capacitance divides like the string, shorted strips over the same well balance the loads that have no MIM corner, and REF425 and REF440 reach their comparators through an RC matched to their sub-taps. The wells' junction to the substrate is in the netlist. |
 | bias | `cells/bias.sp` | Weak-inversion beta multiplier, I = UT ln(8)/R = 20 nA, with start-up, EN power-down, three 20 nA outputs and VCAS (1.6 V). |
 | comparator | `cells/comparator.sp` | NMOS pair 40/2 um with cascodes, diode loads of 6 units and cross-coupled loads of 7 units (alpha = 7/6). |
 | output_stage | `cells/output_stage.sp` | Mirrors of the diode loads into one rail-to-rail node, an inverter, and the EN pull-down. |
@@ -81,7 +81,7 @@ ladder's Thevenin impedance.
 
 | Pin | Range | Function |
 |---|---|---|
-| VBAT | 0 to 5.5 V | Cell pin. Only the ladder and its capacitors connect to it. |
+| VBAT | 0 to 5.5 V | Cell pin. The ladder, its capacitors and the n-wells under its strips (about 2.4 pF of junction to the substrate at 0 V) connect to it. |
 | VREF | 1.2 V | Reference from the chip's bandgap. It must be valid before EN rises. |
 | VDD, VSS | 3.0 to 3.6 V | Supply |
 | EN | VDD logic | 1 runs the monitor. With 0 the supply current is leakage and every output is low. |
@@ -91,26 +91,30 @@ ladder's Thevenin impedance.
 ## Results
 
 Every figure below comes from `signoff run signoff/monitor.toml` as `.ci/run`
-ran it on a clean clone of commit cc5e526 beside a copy of `shared/`, with an
+ran it on a clean clone of commit d30789c beside a copy of `shared/`, with an
 empty HOME. Each row except the two model rows is measured on the whole monitor
 with the bank as extracted from its layout (capacitance only) and the ladder and
-the bias block as schematics with their estimated wire loads, which signoff's
-status words call "the schematic"; the hour-ramp and agreement rows are figures
-of the Python model, fitted by the model bench at the same corner. The run
-covers the tt, slow (ss, 3.0 V, 0 °C, wcs) and fast (ff, 3.6 V, 70 °C, bcs)
-corners, the delay rows also at ss, 3.6 V, 0 °C, and the centre and edge rows
-add 30 fixed-seed mismatch samples at each corner, the centres taken as the
-mean ± 3 sigma. Every transient bench starts the monitor from VDD at 0 V. The
-hysteresis is the standing hysteresis from ramps at two rates, and the noise a
-.noise estimate 1 mV inside each trip in both latch states. The verdicts were
-SIGNOFF PASS for the bank and SIGNOFF OPEN for the monitor, whose start-up row,
-four 2.00 V rows (that threshold is not built yet) and two rows of its own on
-large pin moves (`tap_settling`, `landing_delay`) are missed and listed in
-`signoff/pending`. The three planted monitor faults and the layout fault were
-caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
+the bias block as schematics with their estimated wire loads, plate parasitics
+and well junction, which signoff's status words call "the schematic"; the
+hour-ramp and agreement rows are figures of the Python model, fitted by the
+model bench at the same corner. The run covers the tt, slow (ss, 3.0 V, 0 °C,
+wcs) and fast (ff, 3.6 V, 70 °C, bcs) corners, the delay rows also at ss,
+3.6 V, 0 °C, and the centre and edge rows add 30 fixed-seed mismatch samples at
+each corner, the centres taken as the mean ± 3 sigma. Every transient bench
+starts the monitor from VDD at 0 V. The hysteresis is the standing hysteresis
+from ramps at two rates, and the noise a .noise estimate 1 mV inside each trip
+in both latch states. The verdicts were SIGNOFF PASS for the bank and SIGNOFF
+OPEN for the monitor, whose start-up row and four 2.00 V rows (that threshold
+is not built yet) are missed and listed in `signoff/pending`. The three planted
+monitor faults and the layout fault were caught. The two large-move rows of the
+project's own (`tap_settling`, `landing_delay`) are met, and `make crossings`
+meets them with the capacitor corner crossed against the MOS corner too
+(`doc/crossings.rst`). The datasheet (`doc/datasheet.rst`) gives min, typ and
+max of every row.
 
 | Run of `.ci/run` | Wall time | User CPU time |
 |---|---|---|
+| 8 cores, commit d30789c (ladder divided by MIM alone, plate parasitics and wells, 12 pF sub-taps, mirrored pair rows) | 19.5 min (monitor rows 14.5 min, its faults 4.8 min) | 113 min |
 | 8 cores, commit e35f484 (documents since cc5e526, same benches, same verdicts and table) | 19.8 min (monitor rows 14.7 min, its faults 5.1 min) | 115 min |
 | 8 cores, commit cc5e526 (dummies that form no device, 40/2 um pairs) | 22.8 min (monitor rows 17.1 min, its faults 5.7 min) | 131 min |
 | 2 cores (`taskset -c 0,1`), commit cc5e526, with other simulations on the other six cores for most of the run | 65.9 min (monitor rows 57.8 min, its faults 7.9 min) | 122 min |
@@ -124,41 +128,41 @@ caught. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 |---|---|---|---|---|---|---|---|
 | One clean thermometer transition per threshold, ramp up and down, both modes (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | One clean thermometer transition per threshold, ramp up and down, both modes | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.9912 | V | slow, 3sigma of 30 samples | 2.9912 | 3.0084 | met on the schematic |
-| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2323 | V | fast, 3sigma of 30 samples | 4.2323 | 4.2654 | met on the schematic |
-| Window centre, 4.40 V threshold, slow mode | at least 4.365, at most 4.435 | 4.3815 | V | slow, 3sigma of 30 samples | 4.3815 | 4.4158 | met on the schematic |
-| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9918 | V | slow, 3sigma of 30 samples | 2.9918 | 3.0078 | met on the schematic |
-| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.2322 | V | fast, 3sigma of 30 samples | 4.2322 | 4.2656 | met on the schematic |
-| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.3819 | V | slow, 3sigma of 30 samples | 4.3819 | 4.4156 | met on the schematic |
+| Window centre, 3.00 V threshold, slow mode | at least 2.965, at most 3.035 | 2.9883 | V | slow, 3sigma of 30 samples | 2.9883 | 3.0112 | met on the schematic |
+| Window centre, 4.25 V threshold, slow mode | at least 4.215, at most 4.285 | 4.2282 | V | slow, 3sigma of 30 samples | 4.2282 | 4.2691 | met on the schematic |
+| Window centre, 4.40 V threshold, slow mode | at least 4.365, at most 4.435 | 4.4159 | V | slow, 3sigma of 30 samples | 4.3858 | 4.4159 | met on the schematic |
+| Window centre, 3.00 V threshold, fast mode | at least 2.965, at most 3.035 | 2.9887 | V | slow, 3sigma of 30 samples | 2.9887 | 3.011 | met on the schematic |
+| Window centre, 4.25 V threshold, fast mode | at least 4.215, at most 4.285 | 4.2288 | V | slow, 3sigma of 30 samples | 4.2288 | 4.2684 | met on the schematic |
+| Window centre, 4.40 V threshold, fast mode | at least 4.365, at most 4.435 | 4.4159 | V | fast, 3sigma of 30 samples | 4.386 | 4.4159 | met on the schematic |
 | Window centre, 2.00 V threshold, slow mode | at least 1.965, at most 2.035 |  | V |  |  |  | not measured |
 | Window centre, 2.00 V threshold, fast mode | at least 1.965, at most 2.035 |  | V |  |  |  | not measured |
-| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 25.632 | mV | slow | 25.632 | 29.67 | met on the schematic |
-| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 41.683 | mV | fast | 35.664 | 41.683 | met on the schematic |
-| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 43.118 | mV | fast | 36.904 | 43.118 | met on the schematic |
-| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 24.806 | mV | slow | 24.806 | 30.9 | met on the schematic |
-| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 43.688 | mV | fast | 34.947 | 43.688 | met on the schematic |
-| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 45.2 | mV | fast | 36.265 | 45.2 | met on the schematic |
+| Hysteresis, 3.00 V threshold, slow mode | at least 15, at most 60 | 25.626 | mV | slow | 25.626 | 29.668 | met on the schematic |
+| Hysteresis, 4.25 V threshold, slow mode | at least 15, at most 60 | 41.68 | mV | fast | 35.653 | 41.68 | met on the schematic |
+| Hysteresis, 4.40 V threshold, slow mode | at least 15, at most 60 | 43.118 | mV | fast | 36.894 | 43.118 | met on the schematic |
+| Hysteresis, 3.00 V threshold, fast mode | at least 15, at most 60 | 24.786 | mV | slow | 24.786 | 30.904 | met on the schematic |
+| Hysteresis, 4.25 V threshold, fast mode | at least 15, at most 60 | 43.693 | mV | fast | 34.912 | 43.693 | met on the schematic |
+| Hysteresis, 4.40 V threshold, fast mode | at least 15, at most 60 | 45.201 | mV | fast | 36.248 | 45.201 | met on the schematic |
 | Hysteresis, 2.00 V threshold, slow mode | at least 15, at most 60 |  | mV |  |  |  | not measured |
 | Hysteresis, 2.00 V threshold, fast mode | at least 15, at most 60 |  | mV |  |  |  | not measured |
-| Battery-referred rms noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | at most 2 | 0.37988 | mV | slow | 0.30904 | 0.37988 | met on the schematic |
-| Battery-referred rms noise, stretch | at most 1 | 0.37988 | mV | slow | 0.30904 | 0.37988 | met on the schematic (stretch) |
-| Delay, +-100 mV battery step, fast mode | at most 20 | 3.066 | us | slow | 1.6826 | 3.066 | met on the schematic |
-| Delay, +-100 mV battery step, slow mode | at most 100 | 26.608 | us | slow | 11.539 | 26.608 | met on the schematic |
-| Delay, fast mode, stretch | at most 10 | 3.066 | us | slow | 1.6826 | 3.066 | met on the schematic (stretch) |
-| Delay, +-100 mV battery step, fast mode, ss, 3.6 V, 0 C | at most 20 | 3.071 | us | slow vdd=3.6 | 3.071 | 3.071 | met on the schematic |
-| Delay, +-100 mV battery step, slow mode, ss, 3.6 V, 0 C | at most 100 | 26.736 | us | slow vdd=3.6 | 26.736 | 26.736 | met on the schematic |
+| Battery-referred rms noise, 1 Hz to 100 kHz, slow mode (.noise estimate) | at most 2 | 0.37088 | mV | slow | 0.29598 | 0.37088 | met on the schematic |
+| Battery-referred rms noise, stretch | at most 1 | 0.37088 | mV | slow | 0.29598 | 0.37088 | met on the schematic (stretch) |
+| Delay, +-100 mV battery step, fast mode | at most 20 | 3.0494 | us | slow | 1.6827 | 3.0494 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode | at most 100 | 26.554 | us | slow | 11.591 | 26.554 | met on the schematic |
+| Delay, fast mode, stretch | at most 10 | 3.0494 | us | slow | 1.6827 | 3.0494 | met on the schematic (stretch) |
+| Delay, +-100 mV battery step, fast mode, ss, 3.6 V, 0 C | at most 20 | 3.0544 | us | slow vdd=3.6 | 3.0544 | 3.0544 | met on the schematic |
+| Delay, +-100 mV battery step, slow mode, ss, 3.6 V, 0 C | at most 100 | 26.672 | us | slow vdd=3.6 | 26.672 | 26.672 | met on the schematic |
 | Supply current, slow mode, 3.3 V, 27 C | at most 1 | 0.3604 | uA | fast temp=27 vdd=3.3 | 0.21307 | 0.3604 | met on the schematic |
 | Supply current, fast mode, 3.3 V, 27 C | at most 12 | 2.7855 | uA | fast temp=27 vdd=3.3 | 1.6472 | 2.7855 | met on the schematic |
-| Battery-pin current at 4.4 V, 70 C, fast resistor corner | at most 100 | 87.01 | nA | fast temp=70 | 87.01 | 87.01 | met on the schematic |
-| Supply or enable rising to a running reference and valid outputs | at most 500 | 806.51 | us | fast | 749.95 | 806.51 | missed on the schematic |
+| Battery-pin current at 4.4 V, 70 C, fast resistor corner | at most 100 | 87.1 | nA | fast temp=70 | 87.1 | 87.1 | met on the schematic |
+| Supply or enable rising to a running reference and valid outputs | at most 500 | 806.55 | us | fast | 749.95 | 806.55 | missed on the schematic |
 | Peak loop gain of the self-biased reference loop | at most -3 | -9.6153 | dB | fast | -9.663 | -9.6153 | met on the schematic |
 | Output transitions per threshold crossing, one-hour 5 mV/min ramp with noise (model) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model trip centres against the transistors | at most 5 | 0.0188 | mV | tt | 0.0025 | 0.0188 | met on the schematic |
-| Largest tap error, at the pin, 20 us after each of the function bench's pin steps, fast mode | at most 2 | 5.886 | mV | fast | 1.239 | 5.886 | missed on the schematic |
-| Delay of the output whose trip the pin lands 10 mV past after a large move, fast mode | at most 20 | 43.51 | us | slow | 6.457 | 43.51 | missed on the schematic |
+| Model trip centres against the transistors | at most 5 | 0.0364 | mV | slow | 0.0174 | 0.0364 | met on the schematic |
+| Largest tap error, at the pin, 20 us after each of the function bench's pin steps, fast mode | at most 2 | 1.46 | mV | fast | 0.697 | 1.46 | met on the schematic |
+| Delay of the output whose trip the pin lands 10 mV past after a large move, fast mode | at most 20 | 17.75 | us | slow | 11.05 | 17.75 | met on the schematic |
 | No output moves when SPEED changes with the cell parked in a window or 5 mV inside a trip of the mode entered | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Least distance left at the pin between a parked comparator's input and the trip of the mode entered, after a SPEED change | at least 0 | 2.313 | mV | slow | 2.313 | 3.461 | met on the schematic |
-| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 0.672 | mV | slow | 0.3758 | 0.672 | met on the schematic |
+| Least distance left at the pin between a parked comparator's input and the trip of the mode entered, after a SPEED change | at least 0 | 2.337 | mV | slow | 2.337 | 3.462 | met on the schematic |
+| Largest move of a parked comparator's input after a SPEED change | at most 1.36 | 0.6635 | mV | slow | 0.3821 | 0.6635 | met on the schematic |
 | Most edges of one output on one slow crossing of its threshold, slow mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Most edges of one output on one slow crossing of its threshold, fast mode | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Most edges of one output after one +-100 mV pin step, both modes and 5 us after SPEED rises | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -181,7 +185,7 @@ their own decks, from DC sweeps and starting guesses. The usual commands:
 make layout     # the bank's GDS
 make sim        # every bench once at the typical corner, without mismatch
 make check      # the open items, the layout, then the unit tests beside the whole sign-off
-make crossings  # the shorter benches at the twelve corner crossings, outside CI
+make crossings  # the shorter benches at the twelve corner crossings, and the function bench with the capacitor corner crossed, outside CI
 make plots      # the datasheet's typical curves, outside CI
 ```
 
@@ -215,14 +219,10 @@ and application notes.
 `signoff/pending` lists every figure not met yet and every part of the
 specification not built yet. Today that is the start-up row (outputs go to the
 wrong level for up to a few hundred microseconds after power-up, EN or a late
-VREF; three recorded repairs failed), the fourth threshold with its four rows,
-and two rows of the project's own on large pin moves: 20 us after a large move
-a tap is still up to 5.4 mV (slow corner) and 5.9 mV (fast corner) off at the
-pin where 2 mV is the aim, and an output whose trip the pin lands 10 mV past
-after a hot-plug from 0 V answers in 43.5 us at the slow corner rather than
-20 us. Both come from the part of the input pairs' gate charge that moves with
-the process corner, and each row has three recorded attempts. The corner
-crossings are in
-`doc/crossings.rst`. The design notes (`doc/design_notes.rst`) keep each design
-failure met so far, and the design review (`doc/design_review.rst`) keeps the
-faults found in the plan and in later reviews with the runs that cover them.
+VREF; three recorded repairs failed) and the fourth threshold with its four
+rows. The large-move rows rest on the kit's rhigh body capacitance for the
+ladder's balance strips, and a 20 % error in it would miss both (design
+notes). The corner crossings are in `doc/crossings.rst`. The design notes
+(`doc/design_notes.rst`) keep each design failure met so far, and the design
+review (`doc/design_review.rst`) keeps the faults found in the plan and in
+later reviews with the runs that cover them.
