@@ -48,7 +48,7 @@ n-tap ring, and all of it sits in thick oxide.
 
 | Group | Drawn as | Matching |
 |---|---|---|
-| Input pair | 8 fingers of 10/2 um in two rows | ABBA over BAAB, common centroid, a dummy gate at each row end |
+| Input pair | 8 fingers of 10/2 um in two rows | ABBA over BAAB, common centroid, a dummy gate at each row end, the second row's tracks in the mirrored order so that each pair drain has one near and one far track |
 | Cascodes | 4 fingers of 10/2 um in a row over the pairs | AABB, mirrored about the middle, a dummy gate at each end |
 | Load units and output mirrors | 30 units of 1/10 um in 4 columns of 9, with 4 inner dummy islands | Side B's two columns mirror side A's about the middle (diode, cross-coupled and mirror units alike), a dummy island at each column end |
 | Tail mirror | 26 units of 1/8 um and one inner dummy island in 3 columns of 9 | Reference unit in the centre with the two slow-mode units above and below it, a dummy island at each column end |
