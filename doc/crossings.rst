@@ -229,6 +229,16 @@ function --corner tt,slow,fast,slow_capbcs,fast_capwcs --samples 0``):
 Both crossings meet both rows. The same run at slow_capbcs with the trip run at
 20 us steps stopped with "timestep too small" at a latch flip (design notes).
 
+The pins bench
+--------------
+
+``pins`` at every crossing (``signoff sim benches/crossings.toml pins`` at commit
+d30789c, drawn bank, no mismatch). With VDD and EN at 0 V and the cell at 4.4 V
+every output stayed low, at most 0.81 mV (fast_cold), with the pin at 0 V every
+output was low, and with the pin at 5.5 V and VDD present every output was high
+at every crossing. The pin drew 55.6 nA (slow_high) to 108.9 nA (fast_low) at
+5.5 V, a figure with no row.
+
 Start-up and trip points
 ------------------------
 

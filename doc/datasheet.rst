@@ -157,9 +157,9 @@ Every curve below is made by ``make plots``, which runs the benches it names
 with ``signoff sim`` at tt (typical MOS and passives, 3.3 V, 27 °C unless the
 curve sweeps it), on the extracted bank with the ladder and the bias block as
 schematics, and then draws the PNGs with ``foycell_window/plots.py``. The
-PNGs here were made from the netlists of commit cc5e526 (bank with 40/2 um
-pairs and dummies that form no device), the same as the clean-clone run whose
-figures the tables give.
+PNGs here were made from the netlists of commit d30789c (ladder divided by MIM
+alone, 12 pF sub-tap pairs), the same as the clean-clone run whose figures the
+tables give.
 
 .. figure:: plots/trips_temperature.png
 
@@ -187,7 +187,7 @@ figures the tables give.
 .. figure:: plots/startup.png
 
    Outputs after a 1 us supply ramp with EN tied to it and the cell at 4.32 V,
-   slow mode (startup). ABOVE_4V40 goes high falsely from about 200 to 480 us,
+   slow mode (startup). ABOVE_4V40 goes high falsely from about 60 to 81 us,
    which is the open start-up fault described below.
 
 .. figure:: plots/noise_spectrum.png
