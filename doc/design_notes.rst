@@ -181,16 +181,17 @@ over a move differs by about 6 % between ss at 0 °C and ff at 70 °C, and TAP30
 added up to 1 mV of its own from the 3.00 V pair, which leaves saturation above
 1.5 V on its tap. A linear balance cannot follow both, and the crossed
 capacitor corners made it worse (2.59 mV at ss with cap bcs, where the same
-charge lands on 10 % less). The error 20 us after a move goes as
-exp(-20 us / RC) / C with about 6.5 MOhm, so the sub-tap pairs are now 12 pF
-(8.2 and 3.8 pF on TAP440, 8.5 and 3.5 pF on TAP425) and the REF filters 12.25 pF,
-about 25 pF of MIM more than before (16,500 um2). With 9 pF the slow corner gave
-1.69 mV. The balance strips were then trimmed once between the slow and fast
-corners: two runs of the function bench at all five corners, with the strips'
-share cut by 4 and 8 fF per volt of pin (TAP300) and 0.35 and 0.7 fF/V (the
-sub-taps), gave the errors as a straight line in the cut, and a quarter of the
-first cut leaves the least worst case (1.49 mV predicted). The function bench
-then gave, as the tap error 20 us after a step and the landing delay:
+charge lands on 10 % less). The error 20 us after a move goes as exp(-20 us /
+RC) / C with about 6.5 MOhm, so the sub-tap pairs are now 12 pF (8.2 and 3.8 pF
+on TAP440, 8.5 and 3.5 pF on TAP425) and the REF filters 12.25 pF, about 21 pF
+of MIM more than before (104,000 um2 of MIM in the ladder against 90,000). With
+9 pF the slow corner gave 1.69 mV. The balance strips were then trimmed once
+between the slow and fast corners: two runs of the function bench at all five
+corners, with the strips' share cut by 4 and 8 fF per volt of pin (TAP300) and
+0.35 and 0.7 fF/V (the sub-taps), gave the errors as a straight line in the
+cut, and a quarter of the first cut leaves the least worst case (1.49 mV
+predicted). The function bench then gave, as the tap error 20 us after a step
+and the landing delay:
 
 ==============  ===================  ==================
 Corner          Tap error (mV)       Landing delay (us)
