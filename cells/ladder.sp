@@ -88,7 +88,7 @@ xr59 VBAT   high32 VBAT rhigh w=0.5u l=418.2u $ 17 units
 * plate and 0.6 um around it) is a cparasitic below, which follows the MIM corner too.
 
 * TAP300 pair, 374/561 with the sub-tap pairs and the plates and wiring below it
-* 110 pF keeps a 3.00 V pair's charge that no ratio follows under 1 mV at the pin.
+* 107 pF keeps a 3.00 V pair's charge that no ratio follows under 1 mV at the pin.
 xctop1 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
 xctop2 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
 xctop3 TAP300 VBAT   cap_cmim w=70u l=71.32u $ 7.50 pF, one of six for 45.0 pF
@@ -135,7 +135,7 @@ xg440 TAP440 TAP440 VBAT rhigh w=5u l=96.16u $ 48.8 fF
 * VREF filters
 * REF425 and REF440 see about the R and C of their sub-taps (6.2 and 6.5 MOhm Thevenin,
 * 12.25 pF), so a kick from a comparator's pair, as when SPEED moves its tail, lands on
-* both of its inputs alike. TAP300 sits on 110 pF and needs no match.
+* both of its inputs alike. TAP300 sits on about 112 pF and needs no match.
 xrf425a VREF   rf425a VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
 xrf425b rf425a rf425b VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm
 xrf425c rf425b REF425 VSS rhigh w=0.5u l=639.6u $ 26 units, a third of 6.2 MOhm

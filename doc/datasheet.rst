@@ -229,7 +229,7 @@ ignore the outputs for about 12 ms after EN, or after power-up with EN tied
 high.
 
 **Start-up fault.** After power-up, EN or a late VREF, an output can go to the
-wrong level for a few hundred microseconds before it settles (node x of the
+wrong level for up to about 0.8 ms before it settles (node x of the
 output stage starts at 0 V, and the pairs' channel charge kicks the taps). The
 start-up row (valid outputs within 500 us) is missed, and three recorded
 repairs are described in the design notes. Until it is mended, the charger

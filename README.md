@@ -220,7 +220,7 @@ and application notes.
 
 `signoff/pending` lists every figure not met yet and every part of the
 specification not built yet. Today that is the start-up row (outputs go to the
-wrong level for up to a few hundred microseconds after power-up, EN or a late
+wrong level for up to about 0.8 ms after power-up, EN or a late
 VREF; three recorded repairs failed) and the fourth threshold with its four
 rows. The large-move rows rest on the kit's rhigh body capacitance for the
 ladder's balance strips, and a 20 % error in it would miss both (design
