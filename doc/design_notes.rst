@@ -229,18 +229,18 @@ function run at tt stopped with "timestep too small" at node vload#branch at
 trimmed 12 pF ladder ran there. Like the latch-flip failures in the bench notes,
 it moved away with a small change of the netlist and has no cause found.
 
-**The slower REF filters lengthen the wrong levels after power-up.** REF425
-and REF440 now follow VREF with about 80 us against 40 us, so when EN rises
-10 us after VREF has arrived they are still well below it and the 4.25 V and
-4.40 V comparators read their taps against a low reference. In the step bench
+**The slower REF filters lengthen the wrong levels after power-up.** REF425 and
+REF440 now follow VREF with about 80 us against 40 us, so when EN rises 10 us
+after VREF has arrived they are still well below it and the 4.25 V and 4.40 V
+comparators read their taps against a low reference. In the step bench
 ABOVE_4V25 and ABOVE_4V40 then stood high wrongly after power-up, with the pin
 at 4.15 or 4.30 V, until 0.31 to 0.43 ms at tt and 0.44 to 0.61 ms at the slow
 corner, against 0.20 to 0.27 and 0.27 to 0.37 ms with the old ladder (the same
 bench on both ladders, edges counted from the written outputs). In the function
 bench's ramp runs, with the cell held at 2.7 V, ABOVE_4V25 and ABOVE_4V40 now
-pulse high for 4 to 13 us at 0.08 to 0.16 ms as well as ABOVE_3V00, which alone did
-before. The start-up bench counts the same 22 wrong levels at each corner on
-both ladders, and its late-VREF case at 4.32 V now ends at 626 us against
+pulse high for 4 to 13 us at 0.08 to 0.16 ms as well as ABOVE_3V00, which alone
+did before. The start-up bench counts the same 22 wrong levels at each corner
+on both ladders, and its late-VREF case at 4.32 V now ends at 626 us against
 442 us (tt). No row but the start-up row sees these edges, and that row is
 pending. Not mended: smaller REF capacitors would no longer match the sub-taps'
 12 pF and so would bring back the SPEED kick, and the start-up repair (outputs
