@@ -4,9 +4,10 @@
 * settled from the pairs' start-up charge (TAP300 returns with up to 2.6 ms), then moves at
 * 100 mV/ms between the thresholds. Each band is passed up and down at the bench's rate and
 * up again at twice that rate, from 6 mV on the near side of the threshold to 44 mV beyond
-* it. Each trip moves outwards by the rate times the ramp lag, so the two rising passes give
-* the standing trips that a creeping cell sees. Every band ends above its threshold, so no
-* output switches on the way to the next band.
+* it. The two rising passes give the ramp lag, taken as linear in the rate, and both trips are
+* moved back by it; the lag grows more slowly than the rate, so some remains (about 2 to 3 mV
+* of the slow-mode hysteresis). Every band ends above its threshold, so no output switches on
+* the way to the next band.
 .param near=0.006 far=0.044 fast=100 faster={2*slow} settle=12m
 .param up1={(near+far)/slow} up2={(near+far)/faster} back={(far-near)/fast}
 .param band={2*up1 + up2 + 2*back}

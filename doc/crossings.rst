@@ -79,10 +79,11 @@ Results
 
 The figures below are what ``make crossings`` printed on the drawn bank, at
 commit 1b18233, with every bench starting the monitor from VDD at 0 V and the
-trip bench giving the standing hysteresis. All seven benches ran at all twelve
-crossings in one run, and every step run counted exactly one output edge per
-step. The noise is the bench's figure 1 mV inside each trip, in both latch
-states, with every state held.
+trip bench giving the hysteresis as in CI, with about 2 to 3 mV of ramp lag left
+in slow mode. All seven benches ran at all twelve crossings in one run, and
+every step run counted exactly one output edge per step. The noise is the
+bench's figure 1 mV inside each trip, in both latch states, with every state
+held.
 
 .. list-table::
    :header-rows: 1
@@ -247,9 +248,10 @@ mismatch. The start-up row (at most 500 us) is missed at every crossing, as at
 the three corners of CI, and stays on the pending list; the reference started
 in every case. The settle columns are how long after EN each comparator's
 input stays more than 1 mV (at the pin) off its final value, figures with no
-limit. The hysteresis is the standing one. Centres are within 0.15 mV of their
-thresholds at every crossing (2.99985 to 2.99990, 4.24998 to 4.25005 and
-4.39999 to 4.40006 V), and every slow crossing made one edge.
+limit. The hysteresis is taken as in the trip benches, with about 2 to 3 mV of
+ramp lag left in slow mode. Centres are within 0.15 mV of their thresholds at
+every crossing (2.99985 to 2.99990, 4.24998 to 4.25005 and 4.39999 to
+4.40006 V), and every slow crossing made one edge.
 
 .. list-table::
    :header-rows: 1

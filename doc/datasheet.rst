@@ -133,12 +133,12 @@ Supply current is taken at 3.3 V and 27 °C at every corner, and the pin current
 at 70 °C. Every bench feeds VDD from a source behind 10 ohm with 1 nF on the
 pin, except the pin-current and pins benches, which have no decoupling. With
 20 pF at tt the function and start-up benches gave the same outputs (design
-notes). The hysteresis is the standing hysteresis that a creeping cell sees:
-the trip benches pass each threshold up at two rates (4 and 8 mV/ms in slow
-mode, 7 and 14 mV/ms in fast mode) and remove the ramp's lag. The lag grows
-more slowly than the rate, so about 2 to 3 mV of it remains in slow mode (the
-DC trips of the noise bench give 25.2 mV at 3.00 V at tt, against 27.2 mV
-here).
+notes). The hysteresis comes from the trip benches: they pass each threshold
+up at two rates (4 and 8 mV/ms in slow mode, 7 and 14 mV/ms in fast mode) and
+remove the ramp's lag as linear in the rate. The lag grows more slowly than the
+rate, so about 2 to 3 mV of it remains in slow mode, and a creeping cell sees
+that much less than the table gives. The DC trips of the noise bench give
+25.2 mV at 3.00 V at tt, against 27.2 mV from ramps at 2 and 4 mV/ms (design notes).
 
 .. include:: characteristics.rst
 

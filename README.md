@@ -101,16 +101,16 @@ model bench at the same corner. The run covers the tt, slow (ss, 3.0 V, 0 °C,
 wcs) and fast (ff, 3.6 V, 70 °C, bcs) corners, the delay rows also at ss,
 3.6 V, 0 °C, and the centre and edge rows add 30 fixed-seed mismatch samples at
 each corner, the centres taken as the mean ± 3 sigma. Every transient bench
-starts the monitor from VDD at 0 V. The hysteresis is the standing hysteresis
-from ramps at two rates, and the noise a .noise estimate 1 mV inside each trip
-in both latch states. The verdicts were SIGNOFF PASS for the bank and SIGNOFF
-OPEN for the monitor, whose start-up row and four 2.00 V rows (that threshold
-is not built yet) are missed and listed in `signoff/pending`. The three planted
-monitor faults and the layout fault were caught. The two large-move rows of the
-project's own (`tap_settling`, `landing_delay`) are met, and `make crossings`
-meets them with the capacitor corner crossed against the MOS corner too
-(`doc/crossings.rst`). The datasheet (`doc/datasheet.rst`) gives min, typ and
-max of every row.
+starts the monitor from VDD at 0 V. The hysteresis comes from ramps at two rates
+and still holds about 2 to 3 mV of ramp lag in slow mode. The noise is a .noise
+estimate 1 mV inside each trip in both latch states. The verdicts were SIGNOFF
+PASS for the bank and SIGNOFF OPEN for the monitor, whose start-up row and four
+2.00 V rows (that threshold is not built yet) are missed and listed in
+`signoff/pending`. The three planted monitor faults and the layout fault were
+caught. The two large-move rows of the project's own (`tap_settling`,
+`landing_delay`) are met, and `make crossings` meets them with the capacitor
+corner crossed against the MOS corner too (`doc/crossings.rst`). The datasheet
+(`doc/datasheet.rst`) gives min, typ and max of every row.
 
 | Run of `.ci/run` | Wall time | User CPU time |
 |---|---|---|
