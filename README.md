@@ -117,6 +117,7 @@ corner crossed against the MOS corner too (`doc/crossings.rst`). The datasheet
 | 8 cores, commit d30789c (ladder divided by MIM alone, plate parasitics and wells, 12 pF sub-taps, mirrored pair rows) | 19.5 min (monitor rows 14.5 min, its faults 4.8 min) | 113 min |
 | 8 cores, commit 5c10392 (documents and ladder comments since 07040b0, same benches, same verdicts and table) | 22.4 min | 129 min |
 | 8 cores, commit 53f9cca (this table's row for 5c10392 since then, same benches, same verdicts and table) | 23.1 min | 135 min |
+| 8 cores, commit 6eefffd (documents and the trip cell's comment since 3450b11, same benches, same verdicts and table), on a machine that took 2.2 times the user CPU time of 53f9cca's run for the same runs: over the 30-minute and 200-CPU-minute budget | 48.9 min | 293 min |
 | 8 cores, commit 07040b0 (documents since d30789c, same benches, same verdicts and table) | 19.7 min (monitor rows 14.6 min, its faults 5.0 min) | 113 min |
 | 2 cores (`taskset -c 0,1`), commit 07040b0, with scratch simulations on the other six cores for about its first 15 minutes | 72.1 min (monitor rows 63.7 min, its faults 8.3 min) | 134 min |
 | 8 cores, commit e35f484 (documents since cc5e526, same benches, same verdicts and table) | 19.8 min (monitor rows 14.7 min, its faults 5.1 min) | 115 min |
