@@ -138,7 +138,8 @@ up at two rates (4 and 8 mV/ms in slow mode, 7 and 14 mV/ms in fast mode) and
 remove the ramp's lag as linear in the rate. The lag grows more slowly than the
 rate, so about 2 to 3 mV of it remains in slow mode, and a creeping cell sees
 that much less than the table gives. The DC trips of the noise bench give
-25.2 mV at 3.00 V at tt, against 27.2 mV from ramps at 2 and 4 mV/ms (design notes).
+25.2 mV at 3.00 V at tt, against 27.2 mV from ramps at 2 and 4 mV/ms (design
+notes).
 
 .. include:: characteristics.rst
 
